@@ -1,0 +1,33 @@
+adc_power: whole converter with the register as standard cells
+* =============================================================================
+* adc_power.sp    Whole converter power, register as standard cells
+* =============================================================================
+
+* d_cosim draws no supply current, so the register is simulated here as
+* the kit's standard cells, synthesised from the same SystemVerilog
+.include build/sar_register_cells.spice
+.include spice/cuyo_split.spice
+
+* Two conversions keep the standard-cell register's transistors within the
+* bench's time budget. Eight take about 40 minutes on one thread.
+.param conversions = 2
+.include benches/adc_frame.inc
+
+.control
+* supply and reference power over the whole conversions
+let from = tstart
+let to = tstart + 16*conversions*tper
+let idd = 1
+let iref = 1
+meas tran idd  avg i(Vdd)  from=$&from to=$&to
+meas tran iref avg i(Vref) from=$&from to=$&to
+if idd ge 0 or iref gt 0
+  echo "error: supply or reference current has the wrong sign"
+  quit 1
+end
+let power = -1e6*(idd*supply + iref*refv)
+let reference = -1e6*iref*refv
+echo "reference_power_uw = $&reference"
+echo "power_uw = $&power"
+.endc
+.end

@@ -1,0 +1,84 @@
+.. ============================================================================
+.. failures.rst    Design failures met and their fixes
+.. ============================================================================
+
+========================
+Cuyo-Split design failures
+========================
+
+Each failure met during design is kept here with its cause and fix, so that
+the same trap is not walked into twice.
+
+1. Circuits
+===========
+
+1.1 Wide single-finger PMOS lost its drive
+   In a one-device bench at slow_cold, a 117 um PMOS drawn as one finger
+   measured 1.16 kOhm on resistance against 68 Ohm with 12 fingers, and
+   sampler_tracking showed the TG time constant at 0.85 V rising to 2.4 ns.
+   TG devices are now split into fingers of at most 10 um, and driver
+   devices into fingers of at most 8 um, with junction areas worked out per
+   finger.
+
+1.2 Latch offset too large
+   The first StrongARM had minimum cross-coupled devices and an 8 um tail.
+   It gave about 9 mV of offset at its own input in a latch-only bench at
+   typical, and comp_offset read 3 sigma of 6.9 mV at the preamp input at
+   fast_hot over three samples. A 0.5 um tail lengthens the integration of
+   the input pair, and larger cross-coupled devices bring sigma to 0.3 to
+   0.65 mV.
+
+1.3 Comparator remembered its last decision
+   The NOR SR latch, driven straight from the StrongARM outputs, loaded them
+   by its state, and comp_offset at typical saw the trip point move by about
+   0.2 mV between the first and second decisions. Two-inverter buffers now
+   sit between each output and the SR latch.
+
+1.4 First conversions after reset were wrong by up to 32 codes
+   Seen in adc_dc at typical, shortened to two conversions, during design.
+   The register released the top-plate resets in reset, so the top plates
+   floated at about 0.77 V from the operating point. When they were first
+   reset, their charge lifted vcm to 0.6 V, where the narrow reset switches
+   barely conduct, and 44 mV of differential error was sampled. The register
+   now forces sample and sample_top high through reset, the top-plate reset
+   PMOS is 3 um wide, because it leaks nothing in conversion, and the vcm
+   decoupling is doubled to 7.5 pF.
+
+1.5 Top-plate reset too slow for a step between conversions
+   In adc_dc at typical, during design, the second input read 154 against
+   166. With a 0.6 um reset NMOS the top plates kept 16 mV of the previous
+   conversion's residue at the sampling instant, a time constant of about 22
+   ns against 55 ns of reset after the TGs close. The NMOS is now 2 um wide.
+   Its leakage at -0.15 V grows with it, but only the first trial of an
+   input near full scale takes the top plate that low.
+
+1.6 lsb_n dipped to -0.158 V at the start of conversion
+   In adc_dc at every corner, during design, lsb_min_v read -0.158 V. E and
+   the MSB plates fell while the N-side LSB drivers were still in their
+   break-before-make gap, so the floating LSB network followed the top plate
+   down. The E and MSB drivers now leave high-Z about 0.8 ns after conv, and
+   the CI run reads -0.065 V at fast_hot.
+
+2. Benches
+==========
+
+2.1 Floating top plates in the weight bench
+   In cdac_linearity at typical, the preamp's gate leakage lifted the
+   floating top plates to about 0.77 V at the operating point. A 10 MOhm
+   bench path to vcm now sets them at 0.30 V. It scales every weight of a
+   side equally, so the ratios stand, and the bench refuses to write weights
+   when the top plates are out of range.
+
+2.2 Comparisons in ngspice control read as redirection
+   In a .control block, "let x = a > b" writes a file named b and returns a.
+   Benches use gt, lt, ge, le and eq.
+
+2.3 Power bench too long with the register as transistors
+   adc_power with eight conversions had run 20 minutes of CPU time without
+   finishing when it was stopped. The register's 130 standard cells as
+   transistors dominate, so adc_power now measures two whole conversions.
+
+2.4 Time step moved the trip point
+   In comp_offset at typical, a 200 ps step moved the trip point by about
+   0.2 mV and made decisions non-monotonic near it, so the bench keeps 100
+   ps.

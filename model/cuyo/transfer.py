@@ -1,0 +1,98 @@
+# =============================================================================
+# transfer.py    Bit weights to transitions, INL, DNL and sawtooth
+# =============================================================================
+
+import numpy as np
+
+from .records import RecordError
+
+BITS       = 10
+CODES      = 1 << BITS
+SEGMENT    = 16            # codes per LSB-segment period
+FULL_SCALE = 1.8           # V, differential, with vref = 0.9 V
+
+PLATE_NAMES = ([f"bp{i}" for i in range(9, -1, -1)] + ["bpe", "bpt"]
+               + [f"bn{i}" for i in range(9, -1, -1)] + ["bne", "bnt"])
+
+
+# -----------------------------------------------------------------------------
+# Ideal transfer
+# -----------------------------------------------------------------------------
+
+def ideal_code(differential_v):
+    """Offset-binary code of an ideal converter, clipped to the code range."""
+    code = np.floor((np.asarray(differential_v, dtype=float) + FULL_SCALE / 2)
+                    / FULL_SCALE * CODES)
+    return np.clip(code, 0, CODES - 1).astype(int)
+
+
+# -----------------------------------------------------------------------------
+# Weights from plate transfers
+# -----------------------------------------------------------------------------
+
+def bit_weights(plates):
+    """Differential weight of each bit, index 0 = LSB: W_i = a_p,i + a_n,i."""
+    weights = np.array([plates[f"bp{i}"] + plates[f"bn{i}"] for i in range(BITS)])
+    if np.any(weights <= 0):
+        raise RecordError("a bit weight is zero or negative")
+    return weights
+
+
+def code_bits(codes):
+    """Matrix of bit values, one row per code, column i = bit i."""
+    codes = np.asarray(codes)
+    return (codes[:, None] >> np.arange(BITS)) & 1
+
+
+def transitions(weights):
+    """DAC level at which each code 1..1023 begins: T(k) = sum of b_i(k) W_i."""
+    return code_bits(np.arange(1, CODES)) @ np.asarray(weights, dtype=float)
+
+
+# -----------------------------------------------------------------------------
+# Linearity, endpoint fit
+# -----------------------------------------------------------------------------
+
+def endpoint_lsb(levels):
+    return (levels[-1] - levels[0]) / (len(levels) - 1)
+
+
+def inl(weights):
+    """INL of codes 1..1023 in LSB, endpoint fit on the transitions."""
+    levels = transitions(weights)
+    lsb = endpoint_lsb(levels)
+    return (levels - levels[0]) / lsb - np.arange(len(levels))
+
+
+def dnl(weights):
+    """DNL of codes 1..1022 in LSB (width of each code less one LSB)."""
+    levels = transitions(weights)
+    return np.diff(levels) / endpoint_lsb(levels) - 1
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values)
+    return values[np.argmax(np.abs(values))]
+
+
+def boundary_dnl(weights):
+    """DNL of each code 16m - 1 (m = 1..63), the widths at the segment boundaries."""
+    widths = dnl(weights)
+    return widths[np.arange(SEGMENT - 1, CODES - 1, SEGMENT) - 1]
+
+
+def sawtooth(weights):
+    """Step the LSB segment leaves at each boundary, |15 LSB - L15| / LSB."""
+    weights = np.asarray(weights, dtype=float)
+    lsb = endpoint_lsb(transitions(weights))
+    segment_full_scale = weights[:4].sum()
+    return abs((SEGMENT - 1) * lsb - segment_full_scale) / lsb
+
+
+def figures(weights):
+    return {
+        "inl_lsb":          float(np.max(np.abs(inl(weights)))),
+        "sawtooth_lsb":     float(sawtooth(weights)),
+        "boundary_dnl_lsb": float(np.max(np.abs(boundary_dnl(weights)))),
+    }
