@@ -80,7 +80,9 @@ Cvalid valid 0 10f
 .control
 save i(Vdd) i(Vref) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.lsb_p) v(xadc.lsb_n) v(xadc.conv)
-tran 100p $&tstop
+* Steps may grow to 0.5 ns between edges. The default cap of one print step
+* costs a fifth more time and moves no code.
+tran 100p $&tstop 0 500p
 
 * ---------------------------------------------------------------------------
 * lsb node range while converting

@@ -70,7 +70,8 @@ set failed     = 0
 
 * The input is stepped with alter and never with alterparam, because a reset
 * would read the deck again and draw new mismatch. Both searches must then
-* agree, which also proves that the draw held.
+* agree, which also proves that the draw held. A step needs only the first
+* decision, read at 8.4 ns near the end of the first low half (1.1 to 8.8 ns).
 foreach pass 1 2
   let low  = -range
   let high = range
@@ -98,12 +99,12 @@ foreach pass 1 2
     set countv = "$&count"
     alter @vinp[pulse] = [ $&half $&half 10n 100p 100p 1u 2u ]
     alter @vinn[pulse] = [ $&halfn $&halfn 10n 100p 100p 1u 2u ]
-    tran 100p 27n
+    tran 100p 8.5n
 
     let decision = -1
     let supply   = -1
-    meas tran decision find v(comp) at=26n
-    meas tran supply find v(vdd) at=26n
+    meas tran decision find v(comp) at=8.4n
+    meas tran supply find v(vdd) at=8.4n
     if (decision lt 0) or (supply lt 0)
       set failed = 1
     end
@@ -151,11 +152,11 @@ foreach test $belowv $abovev
   let halfn = -half
   alter @vinp[pulse] = [ $&half $&half 10n 100p 100p 1u 2u ]
   alter @vinn[pulse] = [ $&halfn $&halfn 10n 100p 100p 1u 2u ]
-  tran 100p 27n
+  tran 100p 8.5n
   let decision = -1
   let supply   = -1
-  meas tran decision find v(comp) at=26n
-  meas tran supply find v(vdd) at=26n
+  meas tran decision find v(comp) at=8.4n
+  meas tran supply find v(vdd) at=8.4n
   let bit = decision gt supply / 2
   if ($test lt $trip1) and (bit eq 1)
     echo no flip below the trip point
