@@ -47,6 +47,10 @@ xlatch   vdd  0  clk  outp  outn  comp  latch
 * Register data input and its wire
 xload    comp      0         cparasitic  c=3f
 
+* SR latch starts with comp low. Left free, its operating point rests on the
+* metastable point, from which the first transient steps can fail.
+.ic v(xlatch.q)=0
+
 .control
 set num_threads=1
 save v(comp) v(clk) v(vdd)

@@ -82,3 +82,11 @@ the same trap is not walked into twice.
    In comp_offset at typical, a 200 ps step moved the trip point by about
    0.2 mV and made decisions non-monotonic near it, so the bench keeps 100
    ps.
+
+2.5 Comparator search stopped on a metastable SR latch
+   With the search steps cut from 27 ns to 8.5 ns, three of 90 comp_offset
+   runs in CI stopped at 0.6 ns with "timestep too small" (typical sample 6,
+   fast_hot samples 11 and 27). The operating point had left the NOR SR latch
+   at its metastable point (q and qb near 0.6 V), and the first transient
+   steps failed as it resolved. The bench now sets the latch with comp low
+   by an initial condition on q.
