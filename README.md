@@ -30,25 +30,37 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/cuyo.toml` inside one clean-clone run of .ci/run on the first cut (schematic netlists with estimated wire loads, no layout yet, 1076 s of wall time on 8 cores), except where the text names another run. Mismatch rows take 30 fixed seeds at each corner. The array is not drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the whole `signoff run signoff/cuyo.toml` inside one clean-clone run of .ci/run on the first cut (schematic netlists with estimated wire loads, no layout yet, 778 s of wall time on 8 cores), except where the text names another run. Mismatch rows take 30 fixed seeds at each corner. The array is not drawn yet, so no figure comes from an extracted layout.
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|
 | code error, eight DC inputs, typical | ±2 LSB | 0 LSB | typical | schematic, adc_dc |
-| code error, eight DC inputs, every corner | ±2 LSB | 1 LSB | slow_cold | schematic, adc_dc |
-| total power at 4 MS/s, register as standard cells | 600 uW | 314 uW | typical | schematic, adc_power (two conversions) |
+| code error, eight DC inputs, every corner | ±2 LSB | 0 LSB | every corner | schematic, adc_dc |
+| total power at 4 MS/s, register as standard cells | 600 uW | 316 uW | typical | schematic, adc_power (two conversions) |
 | comparator offset, \|mean\| + 3 sigma | 5 mV (stretch 3.5 mV) | 1.75 mV | fast_hot | schematic, comp_offset |
 | \|INL\|, endpoint fit | 1.0 LSB | 0.216 LSB | slow_cold | schematic array, cdac_linearity (extracted array pending) |
 | sawtooth step at the 16-code boundaries | 0.2 LSB | 0.041 LSB | slow_cold | schematic array, cdac_linearity (extracted array pending) |
 | largest boundary DNL (project stretch row) | 0.2 LSB | 0.336 LSB, missed | fast_hot | schematic array, cdac_linearity |
 | SNDR at 101/1024 fs, -1 dBFS | 57 dB (stretch 59.5 dB at typical) | 59.69 dB (59.86 dB at typical) | fast_hot | model, model_sndr |
-| model code against transistor code | ±1 LSB | 1 LSB | slow_cold | model and schematic, model_codes |
+| model code against transistor code | ±1 LSB | 0 LSB | every corner | model and schematic, model_codes |
 | lowest lsb node while converting (project row) | -0.1 V | -0.065 V | fast_hot | schematic, adc_dc |
 | TG time constant (project row) | 0.4 ns | 0.217 ns | slow_cold | schematic, sampler_tracking |
 | TG time constant spread (project row) | 0.28 ns | 0.193 ns | slow_cold | schematic, sampler_tracking |
 | register bench, reset test, flow and slack | 0 | not built yet | | pending |
 
 The SNDR figure is the model's. Its comparator noise is an estimate from .noise of the preamp with an assumed latch noise of 400 uV rms at the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. The model applies the measured bit weights of each seed, kT/C at the corner's temperature and capacitance, the comparator noise and the measured TG time constant against input. signoff/pending lists every item that is not met or not built.
+
+The table below gives the time of one run of each bench on one thread, read from the file times of its folders in that CI run, while other runs shared the 8 cores. The whole-converter runs are still above their budgets of 5 and 6 minutes.
+
+| bench | one run | budget |
+|---|---|---|
+| adc_dc | 393 to 401 s | 5 min |
+| adc_power | 318 s | 8 min |
+| model_codes | 355 to 384 s | 6 min |
+| comp_offset | 6.0 to 10.3 s a sample | 10 s |
+| cdac_linearity | 0.8 to 3.2 s a sample | 10 s |
+| sampler_tracking | 4.8 to 5.9 s | 10 s |
+| model_sndr | 5.6 to 12.7 s a sample | 30 s |
 
 The plot below shows the INL of the schematic array at the typical corner with nominal matching, from `signoff sim signoff/cuyo.toml cdac_linearity --corner typical --samples 0`, against the same bench run on spice/cdac_unit_bridge.spice. A bridge of one unit leaves a sawtooth of 0.935 LSB, and the sized bridge leaves 0.0002 LSB. The plot is drawn by scripts/plot_linearity.py.
 
