@@ -80,8 +80,8 @@ Cvalid valid 0 10f
 .control
 save i(Vdd) i(Vref) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.lsb_p) v(xadc.lsb_n) v(xadc.conv)
-* Steps may grow to 0.5 ns between edges. The default cap of one print step
-* costs a fifth more time and moves no code.
+* Steps may grow to 0.5 ns between edges. At typical, the default cap of one
+* print step took a fifth more time and gave the same eight codes.
 tran 100p $&tstop 0 500p
 
 * ---------------------------------------------------------------------------

@@ -66,6 +66,10 @@ let steps      = 11
 let tolerance  = 0.05e-3
 let margin     = 0.05e-3
 let overdrive  = 0.879e-3 * 0.78
+
+* Each step ends in the first low half (1.1 to 8.8 ns) and reads its decision
+set steptime   = 8.5n
+set readtime   = 8.4n
 set failed     = 0
 
 * ------------------------------------------------------------------------------
@@ -74,8 +78,7 @@ set failed     = 0
 
 * The input is stepped with alter and never with alterparam, because a reset
 * would read the deck again and draw new mismatch. Both searches must then
-* agree, which also proves that the draw held. A step needs only the first
-* decision, read at 8.4 ns near the end of the first low half (1.1 to 8.8 ns).
+* agree, which also proves that the draw held.
 foreach pass 1 2
   let low  = -range
   let high = range
@@ -103,12 +106,12 @@ foreach pass 1 2
     set countv = "$&count"
     alter @vinp[pulse] = [ $&half $&half 10n 100p 100p 1u 2u ]
     alter @vinn[pulse] = [ $&halfn $&halfn 10n 100p 100p 1u 2u ]
-    tran 100p 8.5n
+    tran 100p $steptime
 
     let decision = -1
     let supply   = -1
-    meas tran decision find v(comp) at=8.4n
-    meas tran supply find v(vdd) at=8.4n
+    meas tran decision find v(comp) at=$readtime
+    meas tran supply find v(vdd) at=$readtime
     if (decision lt 0) or (supply lt 0)
       set failed = 1
     end
@@ -156,11 +159,11 @@ foreach test $belowv $abovev
   let halfn = -half
   alter @vinp[pulse] = [ $&half $&half 10n 100p 100p 1u 2u ]
   alter @vinn[pulse] = [ $&halfn $&halfn 10n 100p 100p 1u 2u ]
-  tran 100p 8.5n
+  tran 100p $steptime
   let decision = -1
   let supply   = -1
-  meas tran decision find v(comp) at=8.4n
-  meas tran supply find v(vdd) at=8.4n
+  meas tran decision find v(comp) at=$readtime
+  meas tran supply find v(vdd) at=$readtime
   let bit = decision gt supply / 2
   if ($test lt $trip1) and (bit eq 1)
     echo no flip below the trip point

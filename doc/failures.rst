@@ -85,7 +85,7 @@ the same trap is not walked into twice.
 
 2.5 Comparator search stopped on a metastable SR latch
    With the search steps cut from 27 ns to 8.5 ns, three of 90 comp_offset
-   runs in CI stopped at 0.6 ns with "timestep too small" (typical sample 6,
+   runs in the clean-clone CI run of commit 79f8d17 stopped at 0.6 ns with "timestep too small" (typical sample 6,
    fast_hot samples 11 and 27). The operating point had left the NOR SR latch
    at its metastable point (q and qb near 0.6 V), and the first transient
    steps failed as it resolved. The bench now sets the latch with comp low
