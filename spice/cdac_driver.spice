@@ -202,4 +202,31 @@ xdec13   vref vss cap_cmim w=30u l=30u
 xdec14   vref vss cap_cmim w=30u l=30u
 xdec15   vref vss cap_cmim w=30u l=30u
 
+* Bottom-plate trunks to the array's buses, about 40 um of Metal3 each,
+* which extraction of the array does not hold.
+xwbp9    bp9    vss   cparasitic  c=3f
+xwbp8    bp8    vss   cparasitic  c=3f
+xwbp7    bp7    vss   cparasitic  c=3f
+xwbp6    bp6    vss   cparasitic  c=3f
+xwbp5    bp5    vss   cparasitic  c=3f
+xwbp4    bp4    vss   cparasitic  c=3f
+xwbpe    bpe    vss   cparasitic  c=3f
+xwbp3    bp3    vss   cparasitic  c=3f
+xwbp2    bp2    vss   cparasitic  c=3f
+xwbp1    bp1    vss   cparasitic  c=3f
+xwbp0    bp0    vss   cparasitic  c=3f
+xwbpt    bpt    vss   cparasitic  c=3f
+xwbn9    bn9    vss   cparasitic  c=3f
+xwbn8    bn8    vss   cparasitic  c=3f
+xwbn7    bn7    vss   cparasitic  c=3f
+xwbn6    bn6    vss   cparasitic  c=3f
+xwbn5    bn5    vss   cparasitic  c=3f
+xwbn4    bn4    vss   cparasitic  c=3f
+xwbne    bne    vss   cparasitic  c=3f
+xwbn3    bn3    vss   cparasitic  c=3f
+xwbn2    bn2    vss   cparasitic  c=3f
+xwbn1    bn1    vss   cparasitic  c=3f
+xwbn0    bn0    vss   cparasitic  c=3f
+xwbnt    bnt    vss   cparasitic  c=3f
+
 .ends cdac_driver

@@ -58,6 +58,12 @@ xrtpp     top_p     reset_p   vcm       vdd  sg13_lv_pmos w=3u l=0.13u as=0.87p 
 * lsb reset
 xrlp      lsb_p     reset_n   vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
+* Wires from the array's pins, which extraction of the array does not hold.
+* The reset switch sits at the lsb pin, about 10 um of Metal2 away. The top
+* plate runs about 100 um on TopMetal1 to the preamp gates.
+xwlsbp    lsb_p     vss       cparasitic  c=1f
+xwtopp    top_p     vss       cparasitic  c=10f
+
 *------------------------------------------------------------------------------
 * N side
 *------------------------------------------------------------------------------
@@ -86,5 +92,9 @@ xrtpn     top_n     reset_p   vcm       vdd  sg13_lv_pmos w=3u l=0.13u as=0.87p 
 
 * lsb reset
 xrln      lsb_n     reset_n   vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* Wires from the array's pins
+xwlsbn    lsb_n     vss       cparasitic  c=1f
+xwtopn    top_n     vss       cparasitic  c=10f
 
 .ends sampler
