@@ -54,21 +54,29 @@ clean:
 # -----------------------------------------------------------------------------
 
 CROSSINGS        := fast_hot_low slow_fast_passives fast_slow_passives
-CROSSING_BENCHES := comp_offset cdac_linearity sampler_tracking comp_noise adc_dc \
-    $(if $(wildcard benches/comp_decision.sp),$(shell grep -qE '^deck *= *"benches/comp_decision.sp"' $(CONFIG) && echo comp_decision))
-CROSSING_LOGS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
+CROSSING_BENCHES := comp_offset cdac_linearity sampler_tracking comp_noise comp_decision adc_dc
+CROSSING_JOBS    := 3
+CROSSINGS_OUT    := build/crossings
+CROSSINGS_RUN     = make crossings at commit $(shell git describe --always --dirty)
+CROSSING_LOGS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=$(CROSSINGS_OUT)/$(corner)/%.log))
 
 crossings: setup cosim
-	rm -rf build/crossings build/crossings.md
-	$(MAKE) -j3 $(CROSSING_LOGS)
-	$(PYTHON) scripts/crossings_table.py build/crossings build/crossings.md \
-	    --config crossings/crossings.toml --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
+	rm -rf $(CROSSINGS_OUT) $(CROSSINGS_OUT).md
+	$(MAKE) -j$(CROSSING_JOBS) $(CROSSINGS_OUT).md
 
-# signoff sim names its folder after the configuration and bench alone, so
-# every run gets its own --out. A missed row ends sim with exit 1, and the
-# table script judges the log instead. Mismatch takes 2 samples at least.
-build/crossings/%.log:
+$(CROSSINGS_OUT).md: $(CROSSING_LOGS)
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_OUT) $@ --run "$(CROSSINGS_RUN)" \
+	    --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
+
+# Every run gets its own --out, because sim empties its folder first and
+# names it after the configuration alone. sim exits 1 on a missed row or a
+# failed run, so the status is dropped here and the table reports both.
+# sim takes --samples 0 or at least 2, and 0 leaves the offset rows out, so
+# comp_offset runs two mismatch samples.
+$(CROSSINGS_OUT)/%.log:
 	mkdir -p $(@D)
+	start=$$(date +%s); \
 	$(SIGNOFF) sim crossings/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 \
-	    $(if $(filter comp_offset,$(notdir $*)),--samples 2) --out build/crossings/$* > $@.part 2>&1 || true
+	    $(if $(filter comp_offset,$(notdir $*)),--samples 2) --out $(CROSSINGS_OUT)/$* > $@.part 2>&1; \
+	echo "$* took $$(($$(date +%s) - start)) s"
 	mv $@.part $@

@@ -10,9 +10,13 @@ set root      [pwd]
 set schematic "$root/spice/$cell.spice"
 set output    "$root/build/gds/$cell.gds"
 
-# Magic saves its cells in the working folder, which must not be the project
+# Magic saves its cells in the working folder, which must not be the project.
+# Old copies are deleted first, because load would paint over a saved cell.
 file mkdir $root/build/magic
 cd $root/build/magic
+foreach name [list $cell ${cell}_unit ${cell}_bridge] {
+    file delete -force $name.mag
+}
 
 # -----------------------------------------------------------------------------
 # Site grid
@@ -26,6 +30,7 @@ set unit       6.0
 set plate      3.6          ;# half of the Metal5 plate, 0.6 um around the MIM
 set patch      2.8          ;# half of the generator's TopMetal1 patch
 set bar        1.5          ;# half width of a strap between two patches
+set lsb_bar    0.82         ;# half of TopMetal1's 1.64 um minimum width
 set ring       7            ;# ring sites at |i| or |j| = 7, core 13 x 13
 
 # Bottom-plate tracks under each column, one per net of a side
@@ -39,8 +44,7 @@ set busgap 1.0
 
 # Exits of the P side, mirrored for the N side
 set top_exit_column 2       ;# top plate strap in the gap right of this column
-set lsb_exit_column -2      ;# lsb via stack above row 4 of this column
-set lsb_exit_offset 3.4
+set lsb_exit_column -2      ;# lsb strap in the gap right of this column
 
 # -----------------------------------------------------------------------------
 # Bridge size from the schematic, so that layout and LVS agree
@@ -202,13 +206,22 @@ proc top_net {i j} {
     }
 }
 
-proc strap {x1 y1 x2 y2} {
-    global patch bar
+proc strap {x1 y1 x2 y2 half} {
+    global patch
     if {$x1 == $x2} {
-        both metal6 [expr {$x1 - $bar}] [expr {$y1 + $patch}] [expr {$x1 + $bar}] [expr {$y2 - $patch}]
+        both metal6 [expr {$x1 - $half}] [expr {$y1 + $patch}] [expr {$x1 + $half}] [expr {$y2 - $patch}]
     } else {
-        both metal6 [expr {$x1 + $patch}] [expr {$y1 - $bar}] [expr {$x2 - $patch}] [expr {$y1 + $bar}]
+        both metal6 [expr {$x1 + $patch}] [expr {$y1 - $half}] [expr {$x2 - $patch}] [expr {$y1 + $half}]
     }
+}
+
+# The lsb node is a comb of minimum-width straps, one per row and a spine up
+# the exit column, because each strap's edge over the gap adds about 0.4 fF
+# to Cp and a mesh would need 25 of them.
+proc joined {net i j di dj} {
+    global lsb_exit_column
+    if {$net ne "lsb" || $di == 0} { return 1 }
+    expr {$j == $lsb_exit_column}
 }
 
 for {set i 0} {$i < $ring} {incr i} {
@@ -218,11 +231,12 @@ for {set i 0} {$i < $ring} {incr i} {
         if {$net eq "dummy"} { continue }
         set x [expr {$j * $pitch}]
         set y [expr {$i * $pitch}]
+        set half [expr {$net eq "lsb" ? $lsb_bar : $bar}]
         if {$j + 1 < $ring && [on_p_side $i [expr {$j + 1}]] && [top_net $i [expr {$j + 1}]] eq $net} {
-            strap $x $y [expr {$x + $pitch}] $y
+            strap $x $y [expr {$x + $pitch}] $y $half
         }
-        if {$i + 1 < $ring && [top_net [expr {$i + 1}] $j] eq $net} {
-            strap $x $y $x [expr {$y + $pitch}]
+        if {$i + 1 < $ring && [top_net [expr {$i + 1}] $j] eq $net && [joined $net $i $j 1 0]} {
+            strap $x $y $x [expr {$y + $pitch}] $half
         }
     }
 }
@@ -244,16 +258,14 @@ set exit_x [expr {($top_exit_column + 0.5) * $pitch}]
 set exit_top [expr {$bus0 + [llength $nets] * $busgap + 1.0}]
 both metal6 [expr {$exit_x - 0.82}] [expr {($ring - 1) * $pitch}] [expr {$exit_x + 0.82}] $exit_top
 
-# lsb node leaves from a via stack in the gap above the LSB block, on Metal2
-# beneath its own side's plates, where extraction sees every coupling.
-set lsb_x [expr {$lsb_exit_column * $pitch + $lsb_exit_offset}]
-set lsb_y [expr {4.5 * $pitch}]
-both metal6 [expr {$lsb_exit_column * $pitch + 1.8}] [expr {4 * $pitch + $patch}] \
-            [expr {$lsb_x + 0.65}] [expr {$lsb_y + 0.65}]
-square via5 $lsb_x $lsb_y 0.31
-square metal5 $lsb_x $lsb_y 0.6
-stack $lsb_x $lsb_y metal2
-both metal2 [expr {$lsb_x - 0.15}] $lsb_y [expr {$lsb_x + 0.15}] $exit_top
+# lsb node climbs to TopMetal2 at the row 4 strap of the comb and leaves up
+# the gap right of its exit column. TopMetal1 there would cut the top plate's
+# mesh in two, and a route below the plates sees the substrate over 40 um.
+set lsb_x [expr {($lsb_exit_column + 0.5) * $pitch}]
+set lsb_y [expr {4 * $pitch}]
+square metal6 $lsb_x $lsb_y 0.95
+square via6 $lsb_x $lsb_y 0.95
+both metal7 [expr {$lsb_x - 1.0}] [expr {$lsb_y - 0.95}] [expr {$lsb_x + 1.0}] $exit_top
 
 # -----------------------------------------------------------------------------
 # Bottom plates on Metal4 tracks, up to the bus strip
@@ -314,9 +326,8 @@ set edge [expr {$ring * $pitch}]
 for {set k [expr {-$ring}]} {$k < $ring} {incr k} {
     set a [expr {$k * $pitch}]
     set b [expr {($k + 1) * $pitch}]
-    set crossed [expr {$k == $top_exit_column || $k == -1 - $top_exit_column}]
-    dummy_pair $a $edge $b $edge [expr {!($crossed && $k == $top_exit_column)}]
-    dummy_pair $a -$edge $b -$edge [expr {!($crossed && $k != $top_exit_column)}]
+    dummy_pair $a $edge $b $edge [expr {$k != $top_exit_column}]
+    dummy_pair $a -$edge $b -$edge [expr {$k != -1 - $top_exit_column}]
     dummy_pair -$edge $a -$edge $b 1
     dummy_pair $edge $a $edge $b 1
 }
@@ -348,8 +359,8 @@ proc port {name layer x y} {
 set pin_y [expr {$exit_top - 0.3}]
 port top_p metal6 $exit_x $pin_y
 port top_n metal6 [expr {-$exit_x}] [expr {-$pin_y}]
-port lsb_p metal2 $lsb_x $pin_y
-port lsb_n metal2 [expr {-$lsb_x}] [expr {-$pin_y}]
+port lsb_p metal7 $lsb_x $pin_y
+port lsb_n metal7 [expr {-$lsb_x}] [expr {-$pin_y}]
 foreach bit $nets {
     set k [lsearch $nets $bit]
     set y_bus [expr {$bus0 + $k * $busgap}]

@@ -1,107 +1,144 @@
 #!/usr/bin/env python3
 # =============================================================================
-# crossings_table.py    Corner crossing figures as a Markdown table
+# crossings_table.py    Corner crossing runs as one Markdown table
 # =============================================================================
 
 import argparse
 import re
 import sys
-import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE  = rf"(\w+)=(none|{NUMBER}(?:\.\.{NUMBER}\(sigma {NUMBER}\))?)"
-FIGURES = re.compile(rf"{FIGURE}(?:, {FIGURE})*")
-ROW     = re.compile(r"row ([\w.+-]+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)")
-VALUE   = re.compile(rf"({NUMBER})(?: [^\s(]+)? \(")
+VALUE   = rf"none|{NUMBER}(?:\.\.{NUMBER}\(sigma {NUMBER}\))?"
+FIGURE  = re.compile(rf"(\w+)=({VALUE})")
+FIGURES = re.compile(rf"\w+=(?:{VALUE})(?:, \w+=(?:{VALUE}))*")
+ROW     = re.compile(r"row ([\w.+-]+), (met|missed|not measured)(?: on the [^:]+)?: .*")
+END     = "Not a sign-off."
+COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
-class CrossingError(Exception):
+class RunFailure(Exception):
     pass
 
 
-# -----------------------------------------------------------------------------
-# Configuration rows
-# -----------------------------------------------------------------------------
-
-def read_rows(config, root):
-    """Rows of the configuration and of every file it includes."""
-    path = root / config
-    try:
-        settings = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CrossingError(f"{path}: missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"{path}: {error}") from None
-
-    included = settings.get("include", [])
-    rows = []
-    for name in [included] if isinstance(included, str) else included:
-        rows += read_rows(name, root)
-    return rows + settings.get("spec", [])
+@dataclass
+class Row:
+    name:   str
+    limit:  str
+    worst:  str
+    unit:   str
+    where:  str
+    status: str
 
 
-def limit_text(row):
-    unit = " " + row["unit"] if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        bound = f"{row['min']:g} to {row['max']:g}{unit}"
-    elif "max" in row:
-        bound = f"at most {row['max']:g}{unit}"
-    else:
-        bound = f"at least {row['min']:g}{unit}"
-    statistic = f", {row['statistic']}" if row.get("statistic") else ""
-    return f"{row['name']}: {bound}{statistic}"
+@dataclass
+class Run:
+    figures:   dict = field(default_factory=dict)
+    rows:      dict = field(default_factory=dict)
+    schematic: list = field(default_factory=list)
+    notes:     list = field(default_factory=list)
+    failure:   str  = ""
 
 
 # -----------------------------------------------------------------------------
-# Printed output of one sim
+# Printed log
 # -----------------------------------------------------------------------------
 
 def read_log(path, bench, corner):
-    """Figures, rows and fault that one signoff sim printed."""
+    """Figures, printed row lines and end line of one signoff sim."""
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
-        raise CrossingError(f"{path}: missing") from None
+        raise RunFailure(f"{path}: missing") from None
 
-    run = {"figures": None, "fault": None, "rows": {}, "schematic": None}
+    run = Run()
+    names = []
     summary = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: mismatch)?: (.*)")
+    finished = False
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"
-        if not line.strip() or line.startswith("note: "):
-            continue
+        if finished:
+            raise RunFailure(f"{where}: line after the end of the run: {line!r}")
 
-        if match := summary.fullmatch(line):
-            if run["figures"] is not None or run["fault"] is not None:
-                raise CrossingError(f"{where}: a second summary of {bench} at {corner}")
+        if line.startswith("note: "):
+            run.notes.append(line[len("note: "):])
+
+        elif match := summary.fullmatch(line):
+            if run.figures or run.failure:
+                raise RunFailure(f"{where}: second summary of {bench} at {corner}")
             text = match[1]
-            if not re.match(r"\w+=", text):
-                run["fault"] = text
-            elif FIGURES.fullmatch(text):
-                run["figures"] = dict(re.findall(FIGURE, text))
+            if not text:
+                raise RunFailure(f"{where}: no figures")
+            if FIGURES.fullmatch(text):
+                run.figures = dict(FIGURE.findall(text))
+            elif re.match(r"\w+=", text):
+                raise RunFailure(f"{where}: garbled figures: {text!r}")
             else:
-                raise CrossingError(f"{where}: garbled figures: {text!r}")
+                run.failure = f"{path}:{number}: {text}"
 
         elif match := ROW.fullmatch(line):
-            name, status, detail = match.groups()
-            value = None
-            if status != "not measured":
-                if not (found := VALUE.match(detail)):
-                    raise CrossingError(f"{where}: garbled value of row {name}: {detail!r}")
-                value = float(found[1])
-            run["rows"][name] = (status, value)
+            names.append((match[1], match[2], where))
 
-        elif line.startswith("Not a sign-off."):
+        elif line.startswith(END):
             found = re.search(r"Schematic of ([^;]*);", line)
-            run["schematic"] = found[1].split(", ") if found else []
+            run.schematic = found[1].split(", ") if found else []
+            finished = True
 
         else:
-            raise CrossingError(f"{where}: unreadable line: {line!r}")
+            raise RunFailure(f"{where}: unreadable line: {line!r}")
 
-    if run["figures"] is None and run["fault"] is None:
-        raise CrossingError(f"{path}: no summary of {bench} at {corner}")
-    if run["schematic"] is None:
-        raise CrossingError(f"{path}: ends before the sim finished")
+    if not run.figures and not run.failure:
+        raise RunFailure(f"{path}: no summary of {bench} at {corner}")
+    if not finished:
+        raise RunFailure(f"{path}: ends before signoff sim finished")
+    return run, names
+
+
+# -----------------------------------------------------------------------------
+# Row table that sim writes
+# -----------------------------------------------------------------------------
+
+def split_cells(line):
+    cells = re.split(r"(?<!\\)\|", line.strip())
+    if len(cells) < 2 or cells[0] or cells[-1]:
+        return None
+    return [cell.strip().replace("\\|", "|") for cell in cells[1:-1]]
+
+
+def read_rows(path):
+    """Limit, worst value, unit, where and status of each row, in order."""
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise RunFailure(f"{path}: missing") from None
+
+    if len(lines) < 2 or split_cells(lines[0]) != COLUMNS:
+        raise RunFailure(f"{path}:1: not the row table's header")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        cells = split_cells(line)
+        if cells is None or len(cells) != len(COLUMNS):
+            raise RunFailure(f"{path}:{number}: garbled row: {line!r}")
+        rows.append(cells)
+    return rows
+
+
+def read_run(results, corner, bench):
+    """One run, or the reason that it gave nothing to show."""
+    log = results / corner / f"{bench}.log"
+    try:
+        run, names = read_log(log, bench, corner)
+        table = results / corner / bench / "spec" / "table.md"
+        rows = read_rows(table)
+        if len(rows) != len(names):
+            raise RunFailure(f"{table}: {len(rows)} rows against {len(names)} row lines in {log}")
+        for (name, status, where), cells in zip(names, rows):
+            if not cells[7].startswith(status):
+                raise RunFailure(f"{where}: row {name} is {status}, and {table} says {cells[7]}")
+            run.rows[name] = Row(name, cells[1], cells[2], cells[3], cells[4], cells[7])
+    except RunFailure as failure:
+        return Run(failure=str(failure))
     return run
 
 
@@ -109,87 +146,114 @@ def read_log(path, bench, corner):
 # Table
 # -----------------------------------------------------------------------------
 
-def build_table(results, config, corners, benches, root=Path(".")):
-    """Markdown text and the problems that leave a cell without a figure."""
-    rows = [row for row in read_rows(config, root) if not row.get("stretch")]
-    runs = {(corner, bench): read_log(results / corner / f"{bench}.log", bench, corner)
-            for corner in corners for bench in benches}
+def row_cell(row, corner):
+    where = row.where
+    if where.split(" ")[0].rstrip(",") == corner:
+        where = where[len(corner):].lstrip(", ")
+    value = f"{row.worst} {row.unit}".strip()
+    value += f" ({where})" if where else ""
+    return f"{value}, {row.status}" if value else row.status
+
+
+def build_table(results, corners, benches, run_name):
+    """Markdown text, and the problems that left a cell without a result."""
+    runs = {(corner, bench): read_run(results, corner, bench) for corner in corners for bench in benches}
     problems = []
+
+    def problem(text):
+        if text not in problems:
+            problems.append(text)
+        return f"({problems.index(text) + 1})"
+
     lines = []
-
     for bench in benches:
-        names = []
+        figures, rows = [], []
         for corner in corners:
-            for name in runs[corner, bench]["figures"] or {}:
-                if name not in names:
-                    names.append(name)
-        if not names:
-            names = [""]
+            run = runs[corner, bench]
+            figures += [name for name in run.figures if name not in figures]
+            rows += [name for name in run.rows if name not in rows]
 
-        for name in names:
-            judged = [row for row in rows if row.get("figure") == f"{bench}.{name}"]
+        if all(runs[corner, bench].failure for corner in corners):
+            cells = [f"failed {problem(runs[corner, bench].failure)}" for corner in corners]
+            lines.append(f"| {bench} | | " + " | ".join(cells) + " |")
+            continue
+
+        for name in figures:
             cells = []
             for corner in corners:
-                path, run = results / corner / f"{bench}.log", runs[corner, bench]
-                if run["fault"] is not None:
-                    cells.append("run failed")
-                    problems.append(f"{path}: {run['fault']}")
-                elif judged:
-                    missing = [row["name"] for row in judged if row["name"] not in run["rows"]]
-                    if missing:
-                        raise CrossingError(f"{path}: no line for row {', '.join(missing)}")
-                    found = [run["rows"][row["name"]] for row in judged]
-                    value = found[0][1]
-                    if value is None:
-                        cells.append("not measured")
-                        problems.append(f"{path}: row {judged[0]['name']} not measured")
-                    elif any(status == "missed" for status, _ in found):
-                        cells.append(f"**{value:.4g}** missed")
-                    else:
-                        cells.append(f"{value:.4g}")
+                run = runs[corner, bench]
+                value = run.figures.get(name)
+                if run.failure:
+                    cells.append(f"failed {problem(run.failure)}")
+                elif value is None:
+                    log = results / corner / f"{bench}.log"
+                    cells.append(f"absent {problem(f'{log}: no figure {name}')}")
+                elif value == "none":
+                    log = results / corner / f"{bench}.log"
+                    cells.append(f"none {problem(f'{log}: {name}=none')}")
                 else:
-                    text = run["figures"].get(name)
-                    if text is None or text == "none":
-                        cells.append("no value")
-                        problems.append(f"{path}: {bench}.{name} gave no value")
-                    else:
-                        cells.append(text.split("(sigma")[0])
-            limit = "; ".join(limit_text(row) for row in judged)
-            lines.append(f"| {bench}.{name} | {limit} | " + " | ".join(cells) + " |")
+                    cells.append(value.replace("(sigma", " (sigma"))
+            lines.append(f"| {bench}.{name} | | " + " | ".join(cells) + " |")
 
-    schematic = any("cdac" in (run["schematic"] or []) for run in runs.values())
-    title = f"make crossings on the {'schematic' if schematic else 'extracted'} array"
-    head = [
-        "# Corner crossings",
+        for name in rows:
+            cells, limits = [], []
+            for corner in corners:
+                run = runs[corner, bench]
+                row = run.rows.get(name)
+                if run.failure:
+                    cells.append(f"failed {problem(run.failure)}")
+                    continue
+                log = results / corner / f"{bench}.log"
+                if row is None:
+                    cells.append(f"absent {problem(f'{log}: no line for row {name}')}")
+                    continue
+                if row.limit not in limits:
+                    limits.append(row.limit)
+                cells.append(row_cell(row, corner))
+                if row.status.startswith("not measured"):
+                    cells[-1] += " " + problem(f"{log}: row {name} not measured")
+            lines.append(f"| row {name} | {'; '.join(limits)} | " + " | ".join(cells) + " |")
+
+    schematic = []
+    for run in runs.values():
+        schematic += [block for block in run.schematic if block not in schematic]
+    netlists = f" Blocks simulated from their schematic: {', '.join(schematic)}." if schematic else ""
+
+    text = [
+        f"The table below holds the figures and row verdicts that signoff sim printed for {run_name}, "
+        f"one column for each crossing.{netlists}",
         "",
-        f"Figures from {title}. A figure held by a row shows that row's worst value over its samples;",
-        "a range is the least and greatest over the samples.",
-        "",
-        "| Figure | Row and limit | " + " | ".join(corners) + " |",
+        "| Figure or row | Limit | " + " | ".join(corners) + " |",
         "|---|---|" + "---|" * len(corners),
+        *lines,
     ]
-    return "\n".join(head + lines) + "\n", problems
+    if problems:
+        text += ["", "The numbered cells gave no result, for these reasons.", ""]
+        text += [f"{number}. {reason}" for number, reason in enumerate(problems, 1)]
+
+    notes = []
+    for (corner, bench), run in runs.items():
+        notes += [f"{bench} at {corner}: {note}" for note in run.notes]
+    if notes:
+        text += ["", "signoff sim printed these notes.", ""]
+        text += [f"- {note}" for note in notes]
+    return "\n".join(text) + "\n", problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Table of the corner crossing runs.")
-    parser.add_argument("results", type=Path, help="folder with CORNER/BENCH.log")
+    parser.add_argument("results", type=Path, help="folder with CORNER/BENCH.log and CORNER/BENCH/spec")
     parser.add_argument("output", type=Path, help="Markdown file to write")
-    parser.add_argument("--config", default="crossings/crossings.toml")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--run", default="make crossings", help="name of the run for the table's text")
     arguments = parser.parse_args(argv)
 
-    try:
-        text, problems = build_table(arguments.results, arguments.config, arguments.corners, arguments.benches)
-    except CrossingError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
+    text, problems = build_table(arguments.results, arguments.corners, arguments.benches, arguments.run)
     arguments.output.write_text(text)
     print(text, end="")
-    for problem in problems:
-        print(f"error: {problem}", file=sys.stderr)
+    for reason in problems:
+        print(f"error: {reason}", file=sys.stderr)
     return 1 if problems else 0
 
 

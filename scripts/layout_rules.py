@@ -1,58 +1,35 @@
 #!/usr/bin/env python3
 # =============================================================================
-# layout_rules.py    Latch-up, wide-line spacing and metal over MIM of a GDS
+# layout_rules.py    Latch-up, wide-line space and MIM cover of a GDS
 # =============================================================================
-#
-# Usage: python3 scripts/layout_rules.py GDS [TOPCELL] [--prefix NAME_]
-#
-# Prints figures as "name = number" and plain text lines that start with "#":
-#   lub_distance_um          largest distance from N+ Activ outside an NWell
-#                            to the nearest substrate tie (LU.b, limit 20 um)
-#   lub_n_areas              count of such N+ areas
-#   space_margin_LAYER_um    smallest (space found - space required) over the
-#                            wide-line rules of the layer, for metal1..metal5,
-#                            topmetal2; negative is a violation
-#   space_margin_um          smallest of the layer margins
-#   mim_cover_um2            TopMetal1/TopMetal2 over a MIM that is not the
-#                            MIM's own top-plate connection
-#   mim_count                count of MIMs
-# A layer without a wide line, or whose wide lines have no neighbour within
-# the search distance, prints a "#" line and no margin. A layout without N+
-# Activ prints lub_n_areas = 0, lub_distance_um = 0 and a "#" line that says
-# no tie is needed. Bad input exits 1 with the file named on stderr.
-#
-# Layers and rules come from the kit's KLayout decks under
-# $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/: drc/rule_decks/layers_def.drc
-# and sg13g2.lyp (layer numbers), drc/ihp-sg13g2.drc (derived layers),
-# drc/rule_decks/feol/7_2_latchup.drc, beol/5_16_metal1.drc,
-# beol/5_17_metaln.drc, beol/5_25_topmetal2.drc, sg13g2_tech_default.json
-# (values), lvs/rule_decks/cap_derivations.lvs and cap_connections.lvs (MIM).
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 # -----------------------------------------------------------------------------
-# Kit layers (GDS layer, datatype), layers_def.drc and sg13g2.lyp
+# Kit layers (GDS layer, datatype)
 # -----------------------------------------------------------------------------
 
-ACTIV       = (1, 0)      # Activ.drawing
-NSD_BLOCK   = (7, 21)     # nSD.block
-PSD         = (14, 0)     # pSD.drawing
-IND         = (27, 0)     # IND.drawing, taken out of TM2.bR's wide lines
-NWELL       = (31, 0)     # NWell.drawing
-PWELL_BLOCK = (46, 21)    # PWell.block
-DIGISUB     = (60, 0)     # DigiSub.drawing
-MIM         = (36, 0)     # MIM.drawing
-TOPVIA1     = (125, 0)    # TopVia1.drawing
-TOPMETAL1   = (126, 0)    # TopMetal1.drawing
-TOPMETAL1_FILL = (126, 22)  # TopMetal1.filler
-VMIM        = (129, 0)    # Vmim.drawing, MIM top plate to TopMetal1
-TOPMETAL2   = (134, 0)    # TopMetal2.drawing
-TOPMETAL2_FILL = (134, 22)  # TopMetal2.filler
+ACTIV            = (1, 0)
+NSD_BLOCK        = (7, 21)
+PSD              = (14, 0)
+IND              = (27, 0)
+NWELL            = (31, 0)
+MIM              = (36, 0)
+PWELL_BLOCK      = (46, 21)
+DIGISUB          = (60, 0)
+TOPVIA1          = (125, 0)
+TOPMETAL1        = (126, 0)
+TOPMETAL1_FILLER = (126, 22)
+VMIM             = (129, 0)
+TOPVIA2          = (133, 0)
+TOPMETAL2        = (134, 0)
+TOPMETAL2_FILLER = (134, 22)
 
 METALS = {
     "metal1":    ("Metal1",    (8, 0)),
@@ -64,33 +41,35 @@ METALS = {
     "topmetal2": ("TopMetal2", TOPMETAL2),
 }
 
+# Every layer above the MIM's Metal5 bottom plate that can lie over a MIM
+COVER_LAYERS = {
+    "TopMetal1 filler": TOPMETAL1_FILLER,
+    "TopVia2":          TOPVIA2,
+    "TopMetal2":        TOPMETAL2,
+    "TopMetal2 filler": TOPMETAL2_FILLER,
+}
+
 # -----------------------------------------------------------------------------
-# Rules, um, from sg13g2_tech_default.json
+# Rules, um
 # -----------------------------------------------------------------------------
 
-# LU.b (feol/7_2_latchup.drc): max. space from any portion of N+Activ inside
-# PWell to a pSD-PWell tie is 20 um.
 LU_B = 20.0
 
-# Wide-line spacing: (rule, space, width, parallel run). A line is wide where
-# it survives sizing by -width/2 then +width/2 (so wider than width), and the
-# space counts where the run of the facing edges is above the run, as in
-# beol/5_16_metal1.drc (M1.e, M1.f), beol/5_17_metaln.drc (Mn.e, Mn.f) and
-# beol/5_25_topmetal2.drc (TM2.bR, a recommended rule; IND is taken out of
-# its wide lines). TopMetal1 has no wide-line rule.
+# (rule, space, line wider than, parallel run longer than)
+# M1.e is taken without the kit's 1 um parallel run, so its margin is never
+# larger than the kit's.
 SPACE_RULES = {
-    "metal1": [("M1.e", 0.22, 0.30, 1.0), ("M1.f", 0.60, 10.0, 10.0)],
+    "metal1":    [("M1.e", 0.22, 0.30, None), ("M1.f", 0.60, 10.0, 10.0)],
     **{f"metal{n}": [(f"M{n}.e", 0.24, 0.39, 1.0), (f"M{n}.f", 0.60, 10.0, 10.0)]
        for n in range(2, 6)},
     "topmetal2": [("TM2.bR", 5.0, 5.0, 50.0)],
 }
 
-# Neighbours are looked for up to the required space plus this, um.
-SEARCH = {"topmetal2": 10.0}
 SEARCH_DEFAULT = 5.0
+SEARCH         = {"topmetal2": 10.0}
 
-# Vertices of the inscribed polygon that stands for a disc in LU.b.
-DISC_POINTS = 128
+DISC_POINTS  = 128
+COVER_LISTED = 10
 
 
 class LayoutError(Exception):
@@ -101,91 +80,111 @@ class LayoutError(Exception):
 # Reading
 # -----------------------------------------------------------------------------
 
-def load(path, top_name=None):
-    """Layout and cell to check; LayoutError names the file on every failure."""
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def load(path, cell_name=None):
     path = Path(path)
     if not path.is_file():
-        raise LayoutError(f"{path}: missing, no such file")
+        raise LayoutError(f"{path}: no such file")
+    try:
+        with open(path, "rb") as stream:
+            start = stream.read(4)
+    except OSError as error:
+        raise LayoutError(f"{path}: cannot be opened, {error.strerror}") from None
+    if start != GDS_HEADER:
+        raise LayoutError(f"{path}: not a GDS stream, no HEADER record at offset 0")
+
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except Exception as error:  # klayout raises RuntimeError with the reader's text
-        raise LayoutError(f"{path}: not a readable layout ({error})") from None
+    except RuntimeError as error:
+        message = re.sub(r",? in file: .*$", "", " ".join(str(error).split()))
+        message = message.replace(" in Layout.read", "")
+        raise LayoutError(f"{path}: unreadable GDS, {message}") from None
+
     tops = [cell.name for cell in layout.top_cells()]
     if not tops:
         raise LayoutError(f"{path}: holds no cell")
-    if top_name is None:
+    if cell_name is None:
         if len(tops) > 1:
-            raise LayoutError(f"{path}: {len(tops)} top cells ({', '.join(tops)}), name one")
-        top_name = tops[0]
-    cell = layout.cell(top_name)
+            raise LayoutError(f"{path}: {len(tops)} top cells ({', '.join(tops)}), "
+                              "choose one with --cell")
+        cell_name = tops[0]
+    cell = layout.cell(cell_name)
     if cell is None:
-        raise LayoutError(f"{path}: no cell named {top_name} (top cells: {', '.join(tops)})")
+        raise LayoutError(f"{path}: no cell {cell_name} (top cells: {', '.join(tops)})")
     return layout, cell
 
 
-def shapes(layout, cell, layer):
-    """Merged region of one GDS layer/datatype under the cell, flattened."""
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+class Layers:
+    """Merged, flattened regions of the cell, read once per layer."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.cache = {}
+
+    def __getitem__(self, layer):
+        if layer not in self.cache:
+            index = self.layout.find_layer(*layer)
+            region = db.Region()
+            if index is not None:
+                region = db.Region(self.cell.begin_shapes_rec(index)).merged()
+            self.cache[layer] = region
+        return self.cache[layer]
 
 
-def to_dbu(layout, value_um):
-    return int(round(value_um / layout.dbu))
-
-
-def um(layout, value_dbu):
-    return value_dbu * layout.dbu
+def to_dbu(layout, value):
+    return int(round(value / layout.dbu))
 
 
 def where(layout, box):
     centre = box.center()
-    return f"({um(layout, centre.x):.3f}, {um(layout, centre.y):.3f})"
+    return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f})"
+
+
+def number(value):
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
 
 
 # -----------------------------------------------------------------------------
-# LU.b: N+ Activ outside an NWell to the nearest substrate tie
+# LU.b
 # -----------------------------------------------------------------------------
 
 def disc(radius):
-    """Inscribed polygon of a disc, with vertices on the axes, in dbu."""
     points = []
-    for k in range(DISC_POINTS):
-        angle = 2 * math.pi * k / DISC_POINTS
+    for step in range(DISC_POINTS):
+        angle = 2 * math.pi * step / DISC_POINTS
         points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
     return db.Polygon(points)
 
 
-def latchup(layout, cell):
-    """Dict with n_areas, distance (dbu or None without ties) and the worst spot."""
-    # Derived as in drc/ihp-sg13g2.drc: pwell, nactiv, nact_fet, pactiv, ptap.
+def latchup(layers, cell):
+    # well and diffusion derivations of the kit's DRC deck
     chip = db.Region(cell.bbox())
-    digisub = shapes(layout, cell, DIGISUB)
-    pwell = (chip - shapes(layout, cell, PWELL_BLOCK) - shapes(layout, cell, NWELL)
+    digisub = layers[DIGISUB]
+    pwell = (chip - layers[PWELL_BLOCK] - layers[NWELL]
              - (digisub - digisub.sized(-1)))
-    activ = shapes(layout, cell, ACTIV)
-    psd = shapes(layout, cell, PSD)
-    nplus = ((activ - (psd + shapes(layout, cell, NSD_BLOCK))) & pwell).merged()
-    ties = (activ & psd & pwell).merged()
+    activ = layers[ACTIV]
+    nplus = ((activ - (layers[PSD] + layers[NSD_BLOCK])) & pwell).merged()
+    ties = (activ & layers[PSD] & pwell).merged()
 
-    result = {"n_areas": nplus.count(), "distance": 0, "worst": None, "n_ties": ties.count()}
-    if nplus.is_empty():
-        return result
-    if ties.is_empty():
-        result["distance"] = None
+    result = {"areas": nplus.count(), "ties": ties.count(), "distance": None, "spot": None}
+    if nplus.is_empty() or ties.is_empty():
         return result
 
     def uncovered(radius):
         return nplus - ties.minkowski_sum(disc(radius))
 
-    # The inscribed polygon covers less than the disc, so the search ends on
-    # a distance at or above the true one, by at most 1 dbu plus 0.03 %.
+    # Bisect on the radius of a 128-gon inscribed in the disc. The 128-gon
+    # covers a little less than the disc, so the distance found is at most
+    # 1 dbu plus 0.03 % above the true one, never below it.
     box = nplus.bbox() + ties.bbox()
     low, high = 0, int(math.hypot(box.width(), box.height()) * 1.01) + 2
     if not uncovered(high).is_empty():
-        raise AssertionError("LU.b search bound does not cover the N+ areas")
+        raise RuntimeError("LU.b bisection bound does not reach every N+ area")
     while high - low > 1:
         middle = (low + high) // 2
         if uncovered(middle).is_empty():
@@ -193,37 +192,42 @@ def latchup(layout, cell):
         else:
             low = middle
     result["distance"] = high
-    result["worst"] = uncovered(low).bbox()
+    result["spot"] = uncovered(low).bbox()
     return result
 
 
 # -----------------------------------------------------------------------------
-# Wide-line spacing
+# Wide-line space
 # -----------------------------------------------------------------------------
 
-def spacing(layout, cell, key):
-    """Dict with has_wide and, where a neighbour is found, margin, rule, space, spot."""
-    metal = shapes(layout, cell, METALS[key][1])
-    candidate = metal - shapes(layout, cell, IND) if key == "topmetal2" else metal
+def spacing(layers, key):
+    layout = layers.layout
+    metal = layers[METALS[key][1]]
+    candidates = metal - layers[IND] if key == "topmetal2" else metal
     search = SEARCH.get(key, SEARCH_DEFAULT)
+
     found = []
     has_wide = False
     for rule, space, width, run in SPACE_RULES[key]:
         half = to_dbu(layout, width / 2)
-        wide = candidate.sized(-half).sized(half)
+        wide = candidates.sized(-half).sized(half)
         if wide.is_empty():
             continue
         has_wide = True
-        # Same call as the kit's metal.sep(wide, space, projection_limits(run + 0.001, nil)),
-        # widened by the search distance so that passing spaces are measured too.
-        pairs = metal.separation_check(wide, to_dbu(layout, space + search), False,
-                                       db.Metrics.Euclidian, None,
-                                       to_dbu(layout, run) + 1, None)
+
+        # Unshielded, because a wide line's own copy in the wide layer shields
+        # it from a wide neighbour and the pair would be lost.
+        pairs = metal.separation_check(
+            wide, to_dbu(layout, space + search),
+            metrics=db.Metrics.Euclidian,
+            min_projection=None if run is None else to_dbu(layout, run + 0.001),
+            shielded=False)
         required = to_dbu(layout, space)
         for pair in pairs.each():
             spot = pair.bbox()
             found.append((pair.distance() - required, spot.center().x, spot.center().y,
                           rule, pair.distance(), spot))
+
     result = {"has_wide": has_wide, "search": search}
     if found:
         margin, _, _, rule, distance, spot = min(found, key=lambda item: item[:3])
@@ -235,114 +239,119 @@ def spacing(layout, cell, key):
 # Metal over a MIM
 # -----------------------------------------------------------------------------
 
-def mim_cover(layout, cell):
-    """MIM count and the area (dbu2) of foreign TopMetal1/TopMetal2 over the MIMs.
+def mim_cover(layers):
+    # TopMetal1 over a MIM is its own top-plate connection only where the
+    # merged TopMetal1 shape touches a Vmim or TopVia1 inside that MIM. Every
+    # other layer above Metal5 over a MIM is cover, because TopVia2 is not traced.
+    mims = layers[MIM]
+    vias = ((layers[VMIM] + layers[TOPVIA1]) & mims).merged()
+    topmetal1 = layers[TOPMETAL1]
+    always = {name: layers[layer] & mims for name, layer in COVER_LAYERS.items()}
 
-    A merged TopMetal1 polygon over a MIM is that MIM's own top-plate connection
-    where it touches a via lying in that MIM. The via is Vmim or TopVia1 and
-    MIM, as mim_via of lvs/rule_decks/cap_derivations.lvs, which
-    cap_connections.lvs connects to the MIM top and to TopMetal1. Every other
-    TopMetal1 over the MIM counts, as do TopMetal1 filler and all TopMetal2:
-    connectivity through TopVia2 is not traced.
-    """
-    mims = shapes(layout, cell, MIM)
-    vias = (shapes(layout, cell, VMIM) + shapes(layout, cell, TOPVIA1)) & mims
-    topmetal1 = shapes(layout, cell, TOPMETAL1)
-    always = (shapes(layout, cell, TOPMETAL1_FILL) + shapes(layout, cell, TOPMETAL2)
-              + shapes(layout, cell, TOPMETAL2_FILL))
-
-    foreign = db.Region()
+    total = db.Region()
+    covered = []
     for polygon in mims.each():
         mim = db.Region(polygon)
-        over = topmetal1.overlapping(mim)
-        foreign += over.not_interacting(vias & mim) & mim
-    foreign = (foreign + (always & mims)).merged()
-    return {"count": mims.count(), "area": foreign.area(),
-            "spot": None if foreign.is_empty() else foreign.bbox()}
+        own_vias = vias & mim
+        parts = {"TopMetal1": topmetal1.overlapping(mim).not_interacting(own_vias) & mim}
+        for name, region in always.items():
+            parts[name] = region & mim
+        cover = db.Region()
+        for region in parts.values():
+            cover += region
+        cover.merge()
+        if not cover.is_empty():
+            names = [name for name, region in parts.items() if not region.is_empty()]
+            covered.append((cover.area(), polygon.bbox(), names))
+            total += cover
+    total.merge()
+    covered.sort(key=lambda item: (-item[0], item[1].center().x, item[1].center().y))
+    return {"count": mims.count(), "area": total.area(), "covered": covered}
 
 
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
 
-def number(value):
-    text = f"{value:.6f}".rstrip("0").rstrip(".")
-    return "0" if text in ("", "-0") else text
-
-
-def check(path, top_name=None, prefix=""):
-    """All lines of the report; LayoutError before any line on bad input."""
-    layout, cell = load(path, top_name)
+def check(path, cell_name=None):
+    layout, cell = load(path, cell_name)
+    layers = Layers(layout, cell)
     name = f"{path} cell {cell.name}"
-    if shapes(layout, cell, MIM).is_empty():
-        raise LayoutError(f"{name}: no MIM ({MIM[0]}/{MIM[1]}) shapes")
-    if all(shapes(layout, cell, layer).is_empty() for _, layer in METALS.values()):
-        raise LayoutError(f"{name}: none of Metal1-5, TopMetal1, TopMetal2 has shapes")
+    if layers[MIM].is_empty():
+        raise LayoutError(f"{name}: no MIM shapes ({MIM[0]}/{MIM[1]})")
+    if all(layers[layer].is_empty() for _, layer in METALS.values()):
+        raise LayoutError(f"{name}: no shapes on Metal1 to Metal5, TopMetal1 or TopMetal2")
 
-    lines = [f"# {prefix}layout {name}"]
+    lines = [f"note: layout {name}"]
 
     def figure(key, value):
-        lines.append(f"{prefix}{key} = {value}")
+        lines.append(f"{key} = {value}")
 
-    def text(words):
-        lines.append(f"# {prefix}{words}")
+    def note(words):
+        lines.append(f"note: {words}")
 
-    area2 = layout.dbu ** 2
+    dbu = layout.dbu
 
     # LU.b
-    lub = latchup(layout, cell)
-    figure("lub_n_areas", lub["n_areas"])
-    if lub["n_areas"] == 0:
-        figure("lub_distance_um", 0)
-        text("lub: no N+ Activ outside an NWell, so no substrate tie is needed (LU.b)")
-    elif lub["distance"] is None:
-        text(f"lub: {lub['n_areas']} N+ areas outside an NWell and no substrate tie at all;"
-             " no distance is printed (LU.b fails)")
+    lub = latchup(layers, cell)
+    figure("lu_b_nplus_areas", lub["areas"])
+    if lub["areas"] == 0:
+        note("lu_b_max_um is not printed because the cell holds no N+ Activ outside an"
+             " NWell, so there is no distance to a substrate tie")
+    elif lub["ties"] == 0:
+        note(f"lu_b_max_um is not printed because {lub['areas']} N+ areas lie outside an"
+             f" NWell and the cell holds no substrate tie, so every one fails LU.b")
     else:
-        figure("lub_distance_um", number(um(layout, lub["distance"])))
-        text(f"lub: limit {LU_B:g} um (LU.b), farthest N+ near {where(layout, lub['worst'])},"
-             f" {lub['n_ties']} ties")
+        figure("lu_b_max_um", number(lub["distance"] * dbu))
+        note(f"LU.b limit {LU_B:g} um, farthest N+ Activ near {where(layout, lub['spot'])},"
+             f" {lub['ties']} substrate ties")
 
-    # Wide-line spacing
-    margins = []
+    # Wide-line space
+    worst = None
     for key in SPACE_RULES:
         label = METALS[key][0]
-        result = spacing(layout, cell, key)
+        result = spacing(layers, key)
         narrowest = SPACE_RULES[key][0][2]
         if not result["has_wide"]:
-            text(f"space_{key}: no {label} line wider than {narrowest:g} um, no margin")
-        elif "margin" not in result:
-            text(f"space_{key}: no line within {result['search']:g} um beyond the required space"
-                 f" of a wide {label} line, no margin")
-        else:
-            margins.append(result["margin"])
-            figure(f"space_margin_{key}_um", number(um(layout, result["margin"])))
-            text(f"space_{key}: worst {result['rule']}, space"
-                 f" {number(um(layout, result['space']))} um at {where(layout, result['spot'])}")
-    if margins:
-        figure("space_margin_um", number(um(layout, min(margins))))
+            note(f"{label} has no line wider than {narrowest:g} um")
+            continue
+        if "margin" not in result:
+            note(f"{label} has wide lines but no neighbour within {result['search']:g} um"
+                 " beyond the required space")
+            continue
+        figure(f"wide_space_margin_{key}_um", number(result["margin"] * dbu))
+        if worst is None or result["margin"] < worst[1]["margin"]:
+            worst = (label, result)
+    if worst is None:
+        note("wide_space_margin_um is not printed because no layer has a wide line with a"
+             " neighbour in reach")
     else:
-        text("space: no layer has a measured wide-line space, no overall margin")
+        label, result = worst
+        figure("wide_space_margin_um", number(result["margin"] * dbu))
+        note(f"wide_space_margin_um is set by {label} ({result['rule']}), space"
+             f" {number(result['space'] * dbu)} um near {where(layout, result['spot'])}")
 
     # Metal over a MIM
-    cover = mim_cover(layout, cell)
+    cover = mim_cover(layers)
     figure("mim_count", cover["count"])
-    figure("mim_cover_um2", number(cover["area"] * area2))
-    if cover["spot"] is not None:
-        text(f"mim: foreign TopMetal1/TopMetal2 over MIMs within {where(layout, cover['spot'])}"
-             " (centre of their bounding box)")
+    figure("mim_cover_um2", number(cover["area"] * dbu * dbu))
+    for area, box, names in cover["covered"][:COVER_LISTED]:
+        note(f"{number(area * dbu * dbu)} um2 of {', '.join(names)} over the MIM at"
+             f" {where(layout, box)}")
+    hidden = len(cover["covered"]) - COVER_LISTED
+    if hidden > 0:
+        note(f"{hidden} more covered MIMs are not listed")
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="LU.b, wide-line spacing and metal over MIM of an IHP SG13G2 GDS.")
+        description="LU.b distance, wide-line space margin and metal over MIM of an SG13G2 GDS.")
     parser.add_argument("gds", help="GDS file")
-    parser.add_argument("topcell", nargs="?", help="cell to check (default: the single top cell)")
-    parser.add_argument("--prefix", default="", help="prepended to every figure name")
+    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     arguments = parser.parse_args(argv)
     try:
-        lines = check(arguments.gds, arguments.topcell, arguments.prefix)
+        lines = check(arguments.gds, arguments.cell)
     except LayoutError as error:
         print(f"layout_rules: error: {error}", file=sys.stderr)
         return 1

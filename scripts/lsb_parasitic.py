@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+# =============================================================================
+# lsb_parasitic.py    Bridge width from the extracted lsb nodes
+# =============================================================================
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_cdac import LSB_BITS, UNIT_SIDE, cmim, snap  # noqa: E402
+
+SIDES      = ["p", "n"]
+EPSILON_OX = 3.45e-11        # F/m, SiO2
+FEMTO      = 1e-15
+
+
+class NetlistError(Exception):
+    """An input that is missing, truncated or cannot be read."""
+
+
+def number(text, where):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a value")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise NetlistError(f"{where}: '{text}' is not a value") from None
+    return value * scale.get(match.group(2), 1.0)
+
+
+def spice_lines(path):
+    """Logical lines of a SPICE file as (file:line, fields), continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: file is missing")
+    lines = []
+    for index, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{path}:{index}: continuation with no line before it")
+            lines[-1][1].extend(text[1:].split())
+            continue
+        lines.append([f"{path}:{index}", text.split()])
+    if not lines:
+        raise NetlistError(f"{path}: file is empty")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Extracted array
+# -----------------------------------------------------------------------------
+
+def read_extracted(path):
+    """Coupling capacitors and MIM devices of the one subcircuit in the file."""
+    couplings = []
+    mims = []
+    opened = closed = False
+    for where, fields in spice_lines(path):
+        head = fields[0].lower()
+        if head == ".subckt":
+            opened = True
+        elif head == ".ends":
+            closed = True
+        elif head.startswith("c") and len(fields) == 4:
+            couplings.append((fields[1], fields[2], number(fields[3], where)))
+        elif head.startswith("x") and len(fields) == 6 and fields[3] == "cap_cmim":
+            sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            if set(sizes) != {"w", "l"}:
+                raise NetlistError(f"{where}: cap_cmim without w and l")
+            mims.append((fields[1], fields[2],
+                         number(sizes["w"], where) * 1e6, number(sizes["l"], where) * 1e6))
+        elif head.startswith("r") and len(fields) == 4:
+            continue
+        else:
+            raise NetlistError(f"{where}: cannot read '{' '.join(fields)}'")
+    if not opened:
+        raise NetlistError(f"{path}: no .subckt line")
+    if not closed:
+        raise NetlistError(f"{path}: truncated, no .ends line")
+    return couplings, mims
+
+
+# -----------------------------------------------------------------------------
+# Sampler: wire estimate and reset drain
+# -----------------------------------------------------------------------------
+
+def read_sampler(path, side):
+    """The cparasitic on lsb_<side> and the reset device whose drain is lsb_<side>."""
+    node = f"lsb_{side}"
+    wire = device = None
+    for where, fields in spice_lines(path):
+        if len(fields) < 4 or not fields[0].lower().startswith("x") or fields[1] != node:
+            continue
+        if fields[3] == "cparasitic":
+            values = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            if "c" not in values:
+                raise NetlistError(f"{where}: cparasitic without c")
+            wire = (number(values["c"], where), where)
+        elif len(fields) >= 6 and fields[5].endswith("_nmos"):
+            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            missing = [key for key in ("w", "ad", "pd") if key not in values]
+            if missing:
+                raise NetlistError(f"{where}: reset device without {', '.join(missing)}")
+            device = ({key: number(values[key], where) for key in ("w", "ad", "pd")}, where)
+    if wire is None:
+        raise NetlistError(f"{path}: no cparasitic wire estimate on {node}")
+    if device is None:
+        raise NetlistError(f"{path}: no reset device with its drain on {node}")
+    return wire, device
+
+
+def kit_nmos_parameters(path):
+    """Zero-bias junction and overlap parameters of sg13g2_lv_nmos_psp."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: file is missing")
+    text = path.read_text()
+    start = text.find(".model sg13g2_lv_nmos_psp ")
+    if start < 0:
+        raise NetlistError(f"{path}: no model sg13g2_lv_nmos_psp")
+    body = text[start:text.find(".model", start + 1)]
+    values = {}
+    for key in ("cjorbot", "cjorsti", "cjorgat", "toxovo", "lov"):
+        match = re.search(rf"\+\s.*?\b{key}\s*=\s*'?([-+0-9.eE]+)", body)
+        if not match:
+            raise NetlistError(f"{path}: sg13g2_lv_nmos_psp has no {key}")
+        values[key] = float(match.group(1))
+    return values
+
+
+def drain_capacitance(device, kit):
+    """Bottom, STI and gate-edge junctions at zero bias plus the gate overlap, in F."""
+    width = device["w"]
+    junction = (kit["cjorbot"] * device["ad"] + kit["cjorsti"] * (device["pd"] - width)
+                + kit["cjorgat"] * width)
+    overlap = EPSILON_OX / kit["toxovo"] * kit["lov"] * width
+    return junction + overlap
+
+
+# -----------------------------------------------------------------------------
+# Classes and bridge
+# -----------------------------------------------------------------------------
+
+def classify(couplings, mims, side):
+    other = "n" if side == "p" else "p"
+    node = f"lsb_{side}"
+    lsb_plates = {f"b{side}{bit}" for bit, _ in LSB_BITS}
+    classes = {"parallel": 0.0, "cross": 0.0, "lsb_plates": 0.0, "msb_plates": 0.0,
+               "other": 0.0}
+    others = {}
+    for first, second, value in couplings:
+        if node not in (first, second) or first == second:
+            continue
+        net = second if first == node else first
+        if net == f"top_{side}":
+            classes["parallel"] += value
+        elif net == f"top_{other}":
+            classes["cross"] += value
+        elif net in lsb_plates:
+            classes["lsb_plates"] += value
+        elif re.fullmatch(rf"b{side}[0-9e]", net):
+            classes["msb_plates"] += value
+        else:
+            classes["other"] += value
+            others[net] = others.get(net, 0.0) + value
+
+    units = [m for m in mims if m[0] == node and m[1] in lsb_plates]
+    if len(units) != 16:
+        raise NetlistError(f"{node}: {len(units)} LSB units in the extracted array, 16 expected")
+    msb = [m for m in mims if m[0] == f"top_{side}" and m[1] == f"b{side}9"]
+    msb_fringe = sum(v for a, b, v in couplings if {a, b} == {f"top_{side}", f"b{side}9"})
+    if not msb or msb_fringe <= 0:
+        raise NetlistError(f"top_{side}: no MSB units or no fringe to b{side}9 to scale the unit")
+    return classes, others, msb_fringe / len(msb)
+
+
+def bridge_width(target_mim):
+    """Width of a cap_cmim of length UNIT_SIDE holding target_mim (fF)."""
+    low, high = 1.0, 4 * UNIT_SIDE
+    for _ in range(60):
+        middle = (low + high) / 2
+        if cmim(middle, UNIT_SIDE) < target_mim:
+            low = middle
+        else:
+            high = middle
+    return snap(low)
+
+
+def report(extracted, sampler, parameters):
+    couplings, mims = read_extracted(extracted)
+    kit = kit_nmos_parameters(parameters)
+    unit_mim = cmim(UNIT_SIDE, UNIT_SIDE)
+    widths = []
+    for side in SIDES:
+        classes, others, unit_fringe = classify(couplings, mims, side)
+        (wire, wire_where), (device, device_where) = read_sampler(sampler, side)
+        drain = drain_capacitance(device, kit)
+
+        # C_LT is every capacitance on the node but the bridge's. The LSB
+        # units switch S of it, which is 16 U only if their fringe equals the
+        # MSB units', so the bridge holds the segment at U with
+        # Cb = U C_LT / (S - U), which is (16 U + Cp) / 15 when S = 16 U.
+        unit = unit_mim + unit_fringe / FEMTO
+        segment = 16 * unit_mim + classes["lsb_plates"] / FEMTO
+        quiet = (classes["msb_plates"] + classes["other"] + wire + drain) / FEMTO
+        total = segment + quiet
+        parasitic = total - 16 * unit
+        bridge = unit * total / (segment - unit)
+        drawn = bridge - classes["parallel"] / FEMTO
+        width = bridge_width(drawn)
+        widths.append(width)
+
+        print(f"lsb_{side}")
+        print(f"  unit U                  {unit:8.3f} fF  MIM {unit_mim:.3f}, fringe to its own"
+              f" plate {unit_fringe / FEMTO:.3f} (bit 9)")
+        print(f"  to top_{side}, parallel     {classes['parallel'] / FEMTO:8.3f} fF  subtracted from"
+              f" the drawn bridge")
+        print(f"  to top_{'n' if side == 'p' else 'p'}, cross weight {classes['cross'] / FEMTO:8.3f}"
+              f" fF")
+        print(f"  to LSB plates           {classes['lsb_plates'] / FEMTO:8.3f} fF  switched, in S")
+        print(f"  to MSB plates           {classes['msb_plates'] / FEMTO:8.3f} fF  quiet")
+        for net, value in sorted(others.items()):
+            print(f"  to {net:<20} {value / FEMTO:8.3f} fF  quiet")
+        print(f"  wire to reset switch    {wire / FEMTO:8.3f} fF  quiet ({wire_where})")
+        print(f"  reset drain             {drain / FEMTO:8.3f} fF  quiet ({device_where})")
+        print(f"  LSB segment S           {segment:8.3f} fF  against 16 U = {16 * unit:.3f}")
+        print(f"  C_LT                    {total:8.3f} fF")
+        print(f"  Cp = C_LT - 16 U        {parasitic:8.3f} fF")
+        print(f"  bridge Cb               {bridge:8.3f} fF  = U C_LT / (S - U)")
+        print(f"  drawn MIM               {drawn:8.3f} fF  width {width:.3f} um,"
+              f" length {UNIT_SIDE:g} um")
+        print(f"cp_{side}_ff = {parasitic:.3f}")
+        print(f"cross_{side}_ff = {classes['cross'] / FEMTO:.3f}")
+    print(f"bridge_width_um = {snap(sum(widths) / len(widths)):.3f}")
+
+
+def main():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    parser = argparse.ArgumentParser(description="Classify the extracted lsb capacitors"
+                                     " and print the bridge width.")
+    parser.add_argument("extracted", nargs="?", default="build/extracted/cdac.spice")
+    parser.add_argument("--sampler", default="spice/sampler.spice")
+    parser.add_argument("--parameters", default=str(kit / "sg13g2_moslv_parm.lib"))
+    args = parser.parse_args()
+    try:
+        report(args.extracted, args.sampler, args.parameters)
+    except NetlistError as error:
+        print(f"lsb_parasitic: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
