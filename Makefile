@@ -5,10 +5,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/cuyo.toml
+CONFIGS := signoff/cuyo.toml signoff/cdac.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build cdac convert test signoff lock clean crossings
+.PHONY: all setup build cdac layout convert test signoff lock clean crossings
 
 all: build
 
@@ -17,14 +19,24 @@ all: build
 # -----------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
 	$(PYTHON) -m pip install --quiet -e .
 
-build: setup cosim cells
+build: setup cosim cells layout
 
 cdac:
 	$(PYTHON) scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py --bridge unit
+
+# Drawn arrays. Magic reads its script from stdin when the script stops on an
+# error, so stdin is closed, and a GDS left from an earlier run is removed.
+layout: build/gds/cdac.gds build/gds/cdac_unit_bridge.gds
+
+build/gds/%.gds: layout/cdac.tcl spice/%.spice
+	mkdir -p $(@D)
+	rm -f $@
+	CDAC_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > $(@D)/$*.log 2>&1
+	test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
 include rtl/rtl.mk
 
@@ -37,10 +49,10 @@ convert: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # the project keeps an equal copy of the locked limits
 lock:

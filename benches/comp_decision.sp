@@ -8,9 +8,10 @@
 * Input levels (volts at the preamp input, differential)
 * ------------------------------------------------------------------------------
 
-* One LSB at the converter input is 1.758 mV, times the top-plate attenuation
-* 3.5 / (3.5 + 1.0) at the preamp input.
-.param lsb   = {1.758e-3 * 0.78}
+* One LSB at the converter input (2 vref / 1024) times the top-plate
+* attenuation 3.5 / (3.5 + 1.0). The preamp's differential input capacitance
+* read 1.0 pF a side in an AC run at typical.
+.param lsb   = {2 * vref / 1024 * 3.5 / 4.5}
 .param small = {0.1 * lsb / 2}
 .param large = {1.0 * lsb / 2}
 

@@ -128,11 +128,11 @@ destroy all
 * Integration time of the latch
 * ------------------------------------------------------------------------------
 
-* Integration starts when the tail node is halfway from its reset level to its
-* level at the end, which is where the input pair starts to conduct, and ends
-* when sap and san leave ground by 50 mV each, where the cross-coupled pair
-* takes over. The clock edge drives the tail, so the tail is timed rather than
-* the clock. The differential input is zero.
+* Integration is timed from the tail node passing halfway between its reset
+* level and its level at the end, near where the input pair turns on, to sap
+* and san leaving ground by 50 mV each, where the cross-coupled pair takes
+* over. The tail is timed rather than the clock, because it lags the clock
+* edge by 0.14 to 0.28 ns over the corners. The differential input is zero.
 tran 5p 4n
 let supply = -1
 let clock_edge = -1

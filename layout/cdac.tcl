@@ -267,6 +267,26 @@ square metal6 $lsb_x $lsb_y 0.95
 square via6 $lsb_x $lsb_y 0.95
 both metal7 [expr {$lsb_x - 1.0}] [expr {$lsb_y - 0.95}] [expr {$lsb_x + 1.0}] $exit_top
 
+# vss shield in the gaps around the LSB block, tied to the dummy below it.
+# Coupling from the lsb patches to the neighbouring top-plate patches acts
+# with the bridge but does not follow the cap corner, and at 3 fF it moved
+# the sawtooth by 0.075 LSB at either cap corner. The shield turns most of it
+# into Cp, which moves the segment the other way.
+set shield_low   [expr {0.5 * $pitch}]
+set shield_high  [expr {4.5 * $pitch}]
+set shield_left  [expr {-4.5 * $pitch}]
+set shield_right [expr {-0.5 * $pitch}]
+set shield_start [expr {$pitch + $lsb_bar + 2 * 1.64 + 0.9}]   ;# clear of the bridge strap
+both metal6 [expr {$shield_left - $lsb_bar}] [expr {$shield_high - $lsb_bar}] \
+            [expr {$shield_right + $lsb_bar}] [expr {$shield_high + $lsb_bar}]
+both metal6 [expr {$shield_left - $lsb_bar}] [expr {$shield_low - $lsb_bar}] \
+            [expr {$shield_right + $lsb_bar}] [expr {$shield_low + $lsb_bar}]
+both metal6 [expr {$shield_left - $lsb_bar}] [expr {$shield_low - $lsb_bar}] \
+            [expr {$shield_left + $lsb_bar}] [expr {$shield_high + $lsb_bar}]
+both metal6 [expr {$shield_right - $lsb_bar}] $shield_start \
+            [expr {$shield_right + $lsb_bar}] [expr {$shield_high + $lsb_bar}]
+both metal6 [expr {-$pitch - $lsb_bar}] $patch [expr {-$pitch + $lsb_bar}] $shield_low
+
 # -----------------------------------------------------------------------------
 # Bottom plates on Metal4 tracks, up to the bus strip
 # -----------------------------------------------------------------------------

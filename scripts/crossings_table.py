@@ -113,8 +113,10 @@ def read_rows(path):
     except FileNotFoundError:
         raise RunFailure(f"{path}: missing") from None
 
-    if len(lines) < 2 or split_cells(lines[0]) != COLUMNS:
+    if not lines or split_cells(lines[0]) != COLUMNS:
         raise RunFailure(f"{path}:1: not the row table's header")
+    if len(lines) < 2 or lines[1] != "|" + "---|" * len(COLUMNS):
+        raise RunFailure(f"{path}:2: not the row table's rule")
     rows = []
     for number, line in enumerate(lines[2:], 3):
         cells = split_cells(line)
@@ -150,9 +152,11 @@ def row_cell(row, corner):
     where = row.where
     if where.split(" ")[0].rstrip(",") == corner:
         where = where[len(corner):].lstrip(", ")
+    if not row.worst:
+        return row.status
     value = f"{row.worst} {row.unit}".strip()
     value += f" ({where})" if where else ""
-    return f"{value}, {row.status}" if value else row.status
+    return f"{value}, {row.status}"
 
 
 def build_table(results, corners, benches, run_name):

@@ -25,7 +25,7 @@ SIDES    = ["p", "n"]
 
 # Width printed by scripts/lsb_parasitic.py on the extracted array, then
 # trimmed by the signed sawtooth of cdac_linearity at nominal matching.
-BRIDGE_WIDTH = 6.160       # um, length UNIT_SIDE
+BRIDGE_WIDTH = 6.380       # um, length UNIT_SIDE
 
 
 def cmim(width, length):

@@ -172,9 +172,26 @@ def classify(couplings, mims, side):
             classes["other"] += value
             others[net] = others.get(net, 0.0) + value
 
+    # The plates of bits 0 to 3 couple onto the top plates too, which adds to
+    # their weight without the bridge's division by 16. The terminator holds
+    # no code, so its share is kept apart.
+    bits = {f"b{side}{bit}" for bit in range(4)}
+    direct = terminator = 0.0
+    for first, second, value in couplings:
+        pair = {first, second}
+        if pair & bits and f"top_{side}" in pair:
+            direct += value
+        elif pair & bits and f"top_{other}" in pair:
+            direct -= value
+        elif pair == {node, f"b{side}t"}:
+            terminator += value
+    classes["direct"] = direct
+    classes["terminator"] = terminator
+
     units = [m for m in mims if m[0] == node and m[1] in lsb_plates]
-    if len(units) != 16:
-        raise NetlistError(f"{node}: {len(units)} LSB units in the extracted array, 16 expected")
+    if len(units) != 16 or sum(m[1] == f"b{side}t" for m in units) != 1:
+        raise NetlistError(f"{node}: {len(units)} LSB units in the extracted array, 16 with one"
+                           f" terminator expected")
     msb = [m for m in mims if m[0] == f"top_{side}" and m[1] == f"b{side}9"]
     msb_fringe = sum(v for a, b, v in couplings if {a, b} == {f"top_{side}", f"b{side}9"})
     if not msb or msb_fringe <= 0:
@@ -204,16 +221,20 @@ def report(extracted, sampler, parameters):
         (wire, wire_where), (device, device_where) = read_sampler(sampler, side)
         drain = drain_capacitance(device, kit)
 
-        # C_LT is every capacitance on the node but the bridge's. The LSB
-        # units switch S of it, which is 16 U only if their fringe equals the
-        # MSB units', so the bridge holds the segment at U with
-        # Cb = U C_LT / (S - U), which is (16 U + Cp) / 15 when S = 16 U.
+        # C_LT is every capacitance on the node but the bridge's. Bits 0 to 3
+        # switch S15 of it, and D straight onto the top plate. They span
+        # 15/16 of a unit U, the step that leaves no sawtooth, when
+        # Cb = X C_LT / (S15 - X) with X = 15 U / 16 - D, which is
+        # (16 U + Cp) / 15 for ideal units and D = 0.
         unit = unit_mim + unit_fringe / FEMTO
         segment = 16 * unit_mim + classes["lsb_plates"] / FEMTO
         quiet = (classes["msb_plates"] + classes["other"] + wire + drain) / FEMTO
         total = segment + quiet
         parasitic = total - 16 * unit
-        bridge = unit * total / (segment - unit)
+        direct = classes["direct"] / FEMTO
+        switched = segment - unit_mim - classes["terminator"] / FEMTO
+        target = 15 * unit / 16 - direct
+        bridge = target * total / (switched - target)
         drawn = bridge - classes["parallel"] / FEMTO
         width = bridge_width(drawn)
         widths.append(width)
@@ -226,15 +247,17 @@ def report(extracted, sampler, parameters):
         print(f"  to top_{'n' if side == 'p' else 'p'}, cross weight {classes['cross'] / FEMTO:8.3f}"
               f" fF")
         print(f"  to LSB plates           {classes['lsb_plates'] / FEMTO:8.3f} fF  switched, in S")
+        print(f"  bits 0-3 to top, D      {direct:8.3f} fF  straight onto the top plate")
         print(f"  to MSB plates           {classes['msb_plates'] / FEMTO:8.3f} fF  quiet")
         for net, value in sorted(others.items()):
             print(f"  to {net:<20} {value / FEMTO:8.3f} fF  quiet")
         print(f"  wire to reset switch    {wire / FEMTO:8.3f} fF  quiet ({wire_where})")
         print(f"  reset drain             {drain / FEMTO:8.3f} fF  quiet ({device_where})")
         print(f"  LSB segment S           {segment:8.3f} fF  against 16 U = {16 * unit:.3f}")
+        print(f"  bits 0-3, S15           {switched:8.3f} fF")
         print(f"  C_LT                    {total:8.3f} fF")
         print(f"  Cp = C_LT - 16 U        {parasitic:8.3f} fF")
-        print(f"  bridge Cb               {bridge:8.3f} fF  = U C_LT / (S - U)")
+        print(f"  bridge Cb               {bridge:8.3f} fF  = X C_LT / (S15 - X)")
         print(f"  drawn MIM               {drawn:8.3f} fF  width {width:.3f} um,"
               f" length {UNIT_SIDE:g} um")
         print(f"cp_{side}_ff = {parasitic:.3f}")

@@ -27,6 +27,17 @@ def ideal_plates():
     return plates_with()
 
 
-def write_plates(path, plates):
-    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in plates.items()))
+def write_plates(path, plates, cross=None):
+    """The bench's record: each plate's step seen on top_p and on top_n.
+
+    A plate lifts its own side's top plate by its gain, and the other side's
+    by its entry in cross, if any.
+    """
+    cross = cross or {}
+    lines = []
+    for name, value in plates.items():
+        own, other = value, cross.get(name, 0.0)
+        top_p, top_n = (own, other) if name.startswith("bp") else (other, own)
+        lines.append(f"{name} {top_p:.9e} {top_n:.9e}\n")
+    path.write_text("".join(lines))
     return path

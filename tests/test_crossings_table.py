@@ -10,7 +10,8 @@ from crossings_table import build_table, main
 
 CORNERS = ["hot_low", "cold_fast"]
 BENCHES = ["sampler_tracking", "comp_offset"]
-HEADER  = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+HEADER  = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+           "|---|---|---|---|---|---|---|---|\n")
 
 # -----------------------------------------------------------------------------
 # Made-up runs in the shape that signoff sim leaves
@@ -28,17 +29,21 @@ LOGS = {
         "row tg_tau_spread, missed on the schematic: 0.297 ns (at most 0.28) at cold_fast",
     ],
     ("hot_low", "comp_offset"): [
-        "comp_offset hot_low mismatch: offset_mv=-0.5512..0.1203(sigma 0.474), decision_ns=1.61..1.63(sigma 0.0141)",
+        "comp_offset hot_low mismatch: offset_mv=-0.5512..0.1203(sigma 0.474), "
+        "decision_ns=1.61..1.63(sigma 0.0141)",
         "row comparator_offset, met on the schematic: -1.8372 mV (at least -5, at most 5) at hot_low, "
         "3sigma of 2 samples; 2 values from -1.8372 to 1.4063",
-        "row comparator_offset_stretch, met on the schematic: -1.8372 mV (at least -3.5, at most 3.5) at hot_low, "
+        "row comparator_offset_stretch, met on the schematic: -1.8372 mV (at least -3.5, at most 3.5) "
+        "at hot_low, "
         "3sigma of 2 samples; 2 values from -1.8372 to 1.4063",
     ],
     ("cold_fast", "comp_offset"): [
-        "comp_offset cold_fast mismatch: offset_mv=0.3105..1.2741(sigma 0.681), decision_ns=2.31..2.34(sigma 0.0212)",
+        "comp_offset cold_fast mismatch: offset_mv=0.3105..1.2741(sigma 0.681), "
+        "decision_ns=2.31..2.34(sigma 0.0212)",
         "row comparator_offset, met on the schematic: 2.8361 mV (at least -5, at most 5) at cold_fast, "
         "3sigma of 2 samples; 2 values from -1.2638 to 2.8361",
-        "row comparator_offset_stretch, met on the schematic: 2.8361 mV (at least -3.5, at most 3.5) at cold_fast, "
+        "row comparator_offset_stretch, met on the schematic: 2.8361 mV (at least -3.5, at most 3.5) "
+        "at cold_fast, "
         "3sigma of 2 samples; 2 values from -1.2638 to 2.8361",
     ],
 }
@@ -53,13 +58,15 @@ TABLES = {
         "| its spread | at most 0.28 | 0.297 | ns | cold_fast | 0.297 | 0.297 | missed on the schematic |",
     ],
     ("hot_low", "comp_offset"): [
-        "| offset, \\|mean\\| + 3 sigma | at least -5, at most 5 | -1.8372 | mV | hot_low, 3sigma of 2 samples "
+        "| offset, \\|mean\\| + 3 sigma | at least -5, at most 5 | -1.8372 | mV "
+        "| hot_low, 3sigma of 2 samples "
         "| -1.8372 | 1.4063 | met on the schematic |",
         "| offset, stretch | at least -3.5, at most 3.5 | -1.8372 | mV | hot_low, 3sigma of 2 samples "
         "| -1.8372 | 1.4063 | met on the schematic (stretch) |",
     ],
     ("cold_fast", "comp_offset"): [
-        "| offset, \\|mean\\| + 3 sigma | at least -5, at most 5 | 2.8361 | mV | cold_fast, 3sigma of 2 samples "
+        "| offset, \\|mean\\| + 3 sigma | at least -5, at most 5 | 2.8361 | mV "
+        "| cold_fast, 3sigma of 2 samples "
         "| -1.2638 | 2.8361 | met on the schematic |",
         "| offset, stretch | at least -3.5, at most 3.5 | 2.8361 | mV | cold_fast, 3sigma of 2 samples "
         "| -1.2638 | 2.8361 | met on the schematic (stretch) |",
@@ -100,8 +107,10 @@ def test_known_table(tmp_path, capsys):
     assert "| Figure or row | Limit | hot_low | cold_fast |\n|---|---|---|---|\n" in text
     assert "| sampler_tracking.tau_ns | | 0.0912 | 0.213 |" in text
     assert "| sampler_tracking.tau_source_ns | | 2.81 | 2.47 |" in text
-    assert "| comp_offset.offset_mv | | -0.5512..0.1203 (sigma 0.474) | 0.3105..1.2741 (sigma 0.681) |" in text
-    assert ("| row comparator_offset | at least -5, at most 5 | -1.8372 mV (3sigma of 2 samples), met on the schematic "
+    assert ("| comp_offset.offset_mv | | -0.5512..0.1203 (sigma 0.474) "
+            "| 0.3105..1.2741 (sigma 0.681) |") in text
+    assert ("| row comparator_offset | at least -5, at most 5 "
+            "| -1.8372 mV (3sigma of 2 samples), met on the schematic "
             "| 2.8361 mV (3sigma of 2 samples), met on the schematic |") in text
     assert "no result" not in text
 
@@ -174,11 +183,11 @@ def test_absent_figure_and_unmeasured_row(tmp_path, capsys):
     status, text, _ = run_main(write_runs(tmp_path, logs, tables), capsys)
     log = tmp_path / "hot_low" / "sampler_tracking.log"
     assert status == 1
+    assert "| sampler_tracking.tau_source_ns | | none (1) | 2.47 |" in text
     assert "| sampler_tracking.tau_ns | | absent (2) | 0.213 |" in text
-    assert "| sampler_tracking.tau_source_ns | | none (3) | 2.47 |" in text
-    assert "| row tg_tau | at most 0.4 | ns, not measured (4) | 0.213 ns, met on the schematic |" in text
+    assert "| row tg_tau | at most 0.4 | not measured (3) | 0.213 ns, met on the schematic |" in text
     assert f"2. {log}: no figure tau_ns" in text
-    assert f"4. {log}: row tg_tau not measured" in text
+    assert f"3. {log}: row tg_tau not measured" in text
 
 
 # -----------------------------------------------------------------------------
@@ -195,7 +204,8 @@ def test_garbled_log_names_file_and_line(tmp_path, capsys):
     status, text, errors = run_main(write_runs(tmp_path, logs), capsys)
     assert status == 1
     assert "| sampler_tracking.tau_ns | | 0.0912 | failed (1) |" in text
-    assert f"error: {tmp_path}/cold_fast/sampler_tracking.log:2: unreadable line: 'row tg_tau met 0.213'" in errors
+    log = tmp_path / "cold_fast" / "sampler_tracking.log"
+    assert f"error: {log}:2: unreadable line: 'row tg_tau met 0.213'" in errors
 
 
 def test_garbled_figures_name_file_and_line(tmp_path, capsys):
@@ -211,7 +221,10 @@ def test_garbled_figures_name_file_and_line(tmp_path, capsys):
 
 def test_garbled_row_table_names_file_and_line(tmp_path, capsys):
     tables = dict(TABLES)
-    tables["hot_low", "comp_offset"] = [TABLES["hot_low", "comp_offset"][0], "| offset, stretch | at least -3.5 |"]
+    tables["hot_low", "comp_offset"] = [
+        TABLES["hot_low", "comp_offset"][0],
+        "| offset, stretch | at least -3.5 |",
+    ]
     status, _, errors = run_main(write_runs(tmp_path, tables=tables), capsys)
     assert status == 1
     assert f"{tmp_path}/hot_low/comp_offset/spec/table.md:4: garbled row" in errors
@@ -242,6 +255,15 @@ def test_crash_fails(tmp_path, capsys):
     assert status == 1
     assert "| comp_offset.decision_ns | | 1.61..1.63 (sigma 0.0141) | failed (1) |" in text
     assert f"{path}:1: unreadable line" in errors
+
+
+def test_notes_are_kept(tmp_path, capsys):
+    logs = dict(LOGS)
+    note = "note: tau_source_ns is not held by any row"
+    logs["hot_low", "sampler_tracking"] = [note] + LOGS["hot_low", "sampler_tracking"]
+    status, text, _ = run_main(write_runs(tmp_path, logs), capsys)
+    assert status == 0
+    assert "- sampler_tracking at hot_low: tau_source_ns is not held by any row" in text
 
 
 def test_table_without_runs_directly(tmp_path):

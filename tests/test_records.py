@@ -9,8 +9,8 @@ import pytest
 
 from conftest import plates_with, write_plates
 from cuyo import codes, linearity
-from cuyo.records import RecordError, read_named, read_rows
-from cuyo.transfer import PLATE_NAMES
+from cuyo.records import RecordError, read_named_rows, read_rows
+from cuyo.transfer import read_plates
 
 CASES = Path(__file__).parent / "cases"
 
@@ -70,10 +70,11 @@ def test_codes_post_prints_error(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("case, words", [
     ("weights_garbled.txt",       "weights_garbled.txt:3"),
     ("weights_missing_plate.txt", "missing bn0"),
+    ("weights_one_top.txt",       "weights_one_top.txt:2"),
 ])
 def test_bad_weight_records_fail(case, words):
     with pytest.raises(RecordError, match=words):
-        read_named(CASES / case, PLATE_NAMES)
+        read_plates(CASES / case)
 
 
 def test_linearity_post_prints_figures(tmp_path, monkeypatch, capsys):
@@ -92,12 +93,12 @@ def test_linearity_post_fails_without_file(tmp_path, monkeypatch, capsys):
 
 def test_repeated_and_unknown_names_fail(tmp_path):
     path = tmp_path / "twice.txt"
-    path.write_text("bp9 1.0\nbp9 1.0\n")
+    path.write_text("bp9 1.0 0.0\nbp9 1.0 0.0\n")
     with pytest.raises(RecordError, match="twice"):
-        read_named(path, ["bp9"])
-    path.write_text("bq9 1.0\n")
+        read_named_rows(path, ["bp9"], 2)
+    path.write_text("bq9 1.0 0.0\n")
     with pytest.raises(RecordError, match="unknown"):
-        read_named(path, ["bp9"])
+        read_named_rows(path, ["bp9"], 2)
 
 
 def test_rows_reject_empty_and_infinite(tmp_path):

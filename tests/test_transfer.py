@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from conftest import plates_with
-from cuyo.transfer import bit_weights, boundary_dnl, figures, ideal_code, inl, sawtooth
+from conftest import plates_with, write_plates
+from cuyo.transfer import (bit_weights, boundary_dnl, figures, ideal_code, inl, read_plates,
+                           sawtooth)
 
 
 def weights_in_lsb(**changes):
@@ -95,3 +96,28 @@ def test_boundary_dnl_worst_in_both_orders(b4):
     # a wrong bit 4 moves the 32 boundaries where bit 4 rises by b4 and the
     # other 31 by -b4, less the endpoint share
     assert figures(weights_in_lsb(b4=b4))["boundary_dnl_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Differential reading of the top plates
+# -----------------------------------------------------------------------------
+
+def test_cross_coupling_lowers_the_bit(tmp_path, ideal_plates):
+    # bp3 also lifts top_n by a quarter of its own gain, as a strap of bp3
+    # under the N side's top plate would. Read on top_p alone, bit 3 would
+    # keep its full weight and the sawtooth would stay at zero.
+    coupling = ideal_plates["bp3"] / 4
+    path = write_plates(tmp_path / "weights.txt", ideal_plates, cross={"bp3": coupling})
+    plates = read_plates(path)
+    assert plates["bp3"] == pytest.approx(ideal_plates["bp3"] - coupling)
+    assert plates["bn3"] == pytest.approx(ideal_plates["bn3"])
+
+    weights = bit_weights(plates)
+    one_side = ideal_plates["bp3"] + ideal_plates["bn3"]
+    assert weights[3] == pytest.approx(one_side - coupling)
+    assert figures(weights)["sawtooth_lsb"] > 0.1
+
+
+def test_plates_read_back_without_coupling(tmp_path, ideal_plates):
+    plates = read_plates(write_plates(tmp_path / "weights.txt", ideal_plates))
+    assert plates == pytest.approx(ideal_plates)

@@ -6,14 +6,14 @@ import os
 import sys
 from pathlib import Path
 
-from .records import RecordError, read_named
-from .transfer import PLATE_NAMES, bit_weights, figures
+from .records import RecordError
+from .transfer import bit_weights, figures, read_plates
 
 
 def main():
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        plates = read_named(run_folder / "weights.txt", PLATE_NAMES)
+        plates = read_plates(run_folder / "weights.txt")
         results = figures(bit_weights(plates))
     except RecordError as error:
         print(f"cdac_linearity: {error}", file=sys.stderr)

@@ -9,16 +9,16 @@ import numpy as np
 
 from .codes import read_conversions
 from .converter import SarModel
-from .records import RecordError, read_named
+from .records import RecordError
 from .spice import environment, printed_figure, run_bench
-from .transfer import PLATE_NAMES
+from .transfer import read_plates
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     try:
         run_bench("benches/cdac_linearity.sp", folder / "cdac_linearity")
-        plates = read_named(folder / "cdac_linearity/weights.txt", PLATE_NAMES)
+        plates = read_plates(folder / "cdac_linearity/weights.txt")
 
         offset_log = run_bench("benches/comp_offset.sp", folder / "comp_offset")
         offset_mv = printed_figure(offset_log, "offset_mv", folder / "comp_offset/run.log")

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from .converter import SarModel, ktc_noise, sine_codes, sndr_db
-from .records import RecordError, read_named, read_rows
+from .records import RecordError, read_rows
 from .spice import environment, printed_figure, run_bench
-from .transfer import PLATE_NAMES
+from .transfer import read_plates
 
 SINE_CYCLES     = 101
 SINE_POINTS     = 1024
@@ -32,7 +32,7 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     try:
         run_bench("benches/cdac_linearity.sp", folder / "cdac_linearity")
-        plates = read_named(folder / "cdac_linearity/weights.txt", PLATE_NAMES)
+        plates = read_plates(folder / "cdac_linearity/weights.txt")
 
         run_bench("benches/sampler_tracking.sp", folder / "sampler_tracking")
         levels, taus = np.array(read_rows(folder / "sampler_tracking/tau.txt", 2, 7)).T

@@ -34,25 +34,25 @@ def _lines(path):
 
 
 # -----------------------------------------------------------------------------
-# Named values, one per line: "name value"
+# Named rows: "name value ..."
 # -----------------------------------------------------------------------------
 
-def read_named(path, names):
-    """Return {name: value} holding exactly the names asked for."""
-    values = {}
+def read_named_rows(path, names, columns):
+    """Return {name: [values]} with `columns` numbers after each name, every name once."""
+    rows = {}
     for where, fields in _lines(path):
-        if len(fields) != 2:
-            raise RecordError(f"{where}: expected 'name value', got {len(fields)} fields")
-        name, text = fields
+        if len(fields) != columns + 1:
+            raise RecordError(f"{where}: expected a name and {columns} values, got {len(fields)} fields")
+        name = fields[0]
         if name not in names:
             raise RecordError(f"{where}: unknown name '{name}'")
-        if name in values:
+        if name in rows:
             raise RecordError(f"{where}: '{name}' given twice")
-        values[name] = _number(text, where)
-    missing = [name for name in names if name not in values]
+        rows[name] = [_number(text, where) for text in fields[1:]]
+    missing = [name for name in names if name not in rows]
     if missing:
         raise RecordError(f"{path}: missing {', '.join(missing)}")
-    return values
+    return rows
 
 
 # -----------------------------------------------------------------------------

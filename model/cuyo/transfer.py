@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .records import RecordError
+from .records import RecordError, read_named_rows
 
 BITS       = 10
 CODES      = 1 << BITS
@@ -29,6 +29,21 @@ def ideal_code(differential_v):
 # -----------------------------------------------------------------------------
 # Weights from plate transfers
 # -----------------------------------------------------------------------------
+
+def read_plates(path):
+    """Gain of each plate onto top_p - top_n, taken positive for its own side.
+
+    The bench steps one plate at a time and writes the real parts of both top
+    plates. A P plate's gain is the rise of top_p - top_n and an N plate's the
+    rise of top_n - top_p, so a plate's coupling onto the other side's top
+    plate counts against it.
+    """
+    rows = read_named_rows(path, PLATE_NAMES, 2)
+    plates = {}
+    for name, (top_p, top_n) in rows.items():
+        plates[name] = top_p - top_n if name.startswith("bp") else top_n - top_p
+    return plates
+
 
 def bit_weights(plates):
     """Differential weight of each bit, index 0 = LSB: W_i = a_p,i + a_n,i."""
