@@ -47,12 +47,13 @@ include rtl/rtl.mk
 convert: build
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner typical
 
+# Every configuration runs even when an earlier one fails.
 test: build
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 signoff: build
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the project keeps an equal copy of the locked limits
 lock:

@@ -263,7 +263,8 @@ both metal6 [expr {$exit_x - 0.82}] [expr {($ring - 1) * $pitch}] [expr {$exit_x
 # mesh in two, and a route below the plates sees the substrate over 40 um.
 set lsb_x [expr {($lsb_exit_column + 0.5) * $pitch}]
 set lsb_y [expr {4 * $pitch}]
-square metal6 $lsb_x $lsb_y 0.95
+# landing as wide as TopVia2 needs, patch to patch so that it leaves no notch
+both metal6 [expr {$lsb_x - $pitch / 2 + $patch}] [expr {$lsb_y - 0.95}] [expr {$lsb_x + $pitch / 2 - $patch}] [expr {$lsb_y + 0.95}]
 square via6 $lsb_x $lsb_y 0.95
 both metal7 [expr {$lsb_x - 1.0}] [expr {$lsb_y - 0.95}] [expr {$lsb_x + 1.0}] $exit_top
 

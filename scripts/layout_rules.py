@@ -273,7 +273,33 @@ def mim_cover(layers):
 # Report
 # -----------------------------------------------------------------------------
 
-def check(path, cell_name=None):
+def netlist_mims(path, cell_name):
+    """Number of cap_cmim in the subcircuit cell_name of a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    count = None
+    closed = False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) > 1 and fields[1] == cell_name:
+            count = 0
+        elif count is not None and not closed:
+            if head == ".ends":
+                closed = True
+            elif head.startswith("x") and "cap_cmim" in fields:
+                count += 1
+    if count is None:
+        raise LayoutError(f"{path}: no subcircuit {cell_name}")
+    if not closed:
+        raise LayoutError(f"{path}: subcircuit {cell_name} has no .ends, the file is truncated")
+    return count
+
+
+def check(path, cell_name=None, netlist=None):
     layout, cell = load(path, cell_name)
     layers = Layers(layout, cell)
     name = f"{path} cell {cell.name}"
@@ -333,6 +359,12 @@ def check(path, cell_name=None):
 
     # Metal over a MIM
     cover = mim_cover(layers)
+    if netlist is not None:
+        extracted = netlist_mims(netlist, cell.name)
+        if extracted != cover["count"]:
+            raise LayoutError(f"{name}: {cover['count']} MIMs, but {netlist} holds {extracted}"
+                              f" in {cell.name}, so it is not this layout's netlist")
+        note(f"netlist {netlist} holds the same {extracted} MIMs")
     figure("mim_count", cover["count"])
     figure("mim_cover_um2", number(cover["area"] * dbu * dbu))
     for area, box, names in cover["covered"][:COVER_LISTED]:
@@ -349,9 +381,10 @@ def main(argv=None):
         description="LU.b distance, wide-line space margin and metal over MIM of an SG13G2 GDS.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="extracted netlist that must hold as many MIMs")
     arguments = parser.parse_args(argv)
     try:
-        lines = check(arguments.gds, arguments.cell)
+        lines = check(arguments.gds, arguments.cell, arguments.netlist)
     except LayoutError as error:
         print(f"layout_rules: error: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cuyo.records import read_named
-from cuyo.transfer import PLATE_NAMES, bit_weights, inl
+from cuyo.transfer import bit_weights, inl, read_plates
 
 
 def main():
@@ -25,7 +24,7 @@ def main():
     codes = np.arange(1, 1024)
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for path, label in [(arguments.unit, "bridge of one unit"), (arguments.sized, "sized bridge")]:
-        axis.plot(codes, inl(bit_weights(read_named(path, PLATE_NAMES))), linewidth=0.8, label=label)
+        axis.plot(codes, inl(bit_weights(read_plates(path))), linewidth=0.8, label=label)
 
     axis.set_xlabel("code")
     axis.set_ylabel("INL (LSB)")

@@ -274,3 +274,37 @@ def test_bad_input_fails(tmp_path, case):
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1
     assert str(path) in lines[0] and words in lines[0]
+
+
+# -----------------------------------------------------------------------------
+# Extracted netlist of the same layout
+# -----------------------------------------------------------------------------
+
+def netlist(path, mims, ends=True):
+    lines = [".subckt top a b"] + [f"X{k} a b cap_cmim l=6u w=6u" for k in range(mims)]
+    path.write_text("\n".join(lines + ([".ends top"] if ends else [])) + "\n")
+    return path
+
+
+def test_netlist_with_as_many_mims(tmp_path):
+    gds = write_gds(tmp_path / "mim.gds", {})
+    found, notes = figures(gds, "--netlist", str(netlist(tmp_path / "top.spice", 1)))
+    assert found["mim_count"] == 1
+    assert "holds the same 1 MIMs" in notes
+
+
+@pytest.mark.parametrize("mims, ends, words", [
+    (2, True, "not this layout's netlist"),
+    (1, False, "truncated"),
+])
+def test_other_netlist_fails(tmp_path, mims, ends, words):
+    gds = write_gds(tmp_path / "mim.gds", {})
+    result = run(gds, "--netlist", str(netlist(tmp_path / "top.spice", mims, ends)))
+    assert result.returncode == 1
+    assert words in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run(write_gds(tmp_path / "mim.gds", {}), "--netlist", str(tmp_path / "none.spice"))
+    assert result.returncode == 1
+    assert "none.spice: no such file" in result.stderr

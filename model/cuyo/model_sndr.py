@@ -49,7 +49,9 @@ def main():
                      comparator_noise_v=noise_uv * 1e-6,
                      ktc_noise_v=ktc_noise(sampled_capacitance(environment("SIGNOFF_CAP")), kelvin),
                      tau_table=(levels, taus * 1e-9))
-    rng = np.random.default_rng(NOISE_SEED_BASE + int(os.environ.get("SIGNOFF_SEED", "0")))
+    # a nominal run sets SIGNOFF_SEED empty
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
+    rng = np.random.default_rng(NOISE_SEED_BASE + int(seed))
     codes = sine_codes(model, SINE_CYCLES, SINE_POINTS, rng=rng)
     print(f"comparator_noise_estimate_uv = {noise_uv:.2f}")
     print(f"sndr_db = {sndr_db(codes, SINE_CYCLES):.2f}")
