@@ -101,3 +101,72 @@ that covers it.
 The d_cosim instance and every bridge are given explicit 50 ps delays, because
 XSPICE defaults to 1 ns. The top-plate reset switches stay at minimum length,
 because a longer switch leaks more at -0.15 V and fast_hot.
+
+2. Layout findings
+==================
+
+The plan for the drawn array was reviewed after the first cut, by reading
+the kit's extraction rules, DRC decks and capacitor models. Its five findings
+are listed below with the layout as built and the test or run that covers
+each. The figures are from ``signoff run signoff/cdac.toml`` and the Cp
+script on commit 418d5a1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - as built
+     - test or run
+   * - L1
+     - Metal of another net over a MIM is not extracted, so a strap over a
+       unit would add an unseen coupling.
+     - The site pitch is 10.6 um, which leaves 5 um between the generator's
+       TopMetal1 patches for a 1.64 um strap. Every strap lies over its own
+       net's units or in a gap. The lsb node leaves on TopMetal2 along a gap,
+       clear of every MIM by 1.3 um.
+     - scripts/layout_rules.py on both arrays, mim_cover and
+       mim_cover_unit_bridge at 0 um2; tests/test_layout_rules.py holds a
+       strap over a MIM
+   * - L2
+     - The weight bench read only its own side's top plate.
+     - cdac_linearity writes the rise of both top plates for every plate.
+       A P plate's gain is the rise of top_p - top_n, an N plate's the rise
+       of top_n - top_p, and model_sndr and model_codes take the same gains.
+     - tests/test_transfer.py (cross coupling of a quarter of bit 3 onto
+       top_n), cdac_linearity
+   * - L3
+     - Coupling from lsb_p to top_p counted as Cp would oversize the bridge.
+     - scripts/lsb_parasitic.py classes every capacitor on each lsb node:
+       to its own top plate 1.95 fF (subtracted from the drawn bridge), to
+       the other top plate 0 fF, to the LSB plates (switched), and the rest
+       as Cp. It also takes the LSB plates' own coupling onto the top plate
+       (D, 0.68 fF), which the plan did not name.
+     - the script's printed classes; sawtooth_nominal_typical 0.0009 LSB
+   * - L4
+     - A switched plate beside the bridge couples straight onto top_p.
+     - The bridge at (1, 0) has its terminator on one side, the top-plate
+       via site above and dummies on the two others. The Metal5 plates are
+       3.4 um apart.
+     - sawtooth_extracted 0.038 LSB over 30 samples; D in the Cp script
+   * - L5
+     - A fixed Cp above 10 fF would leave more than 0.02 LSB at a cap corner.
+     - The lsb route is drawn in the cell to its pin, and the 10 um to the
+       reset switch is a cparasitic in spice/sampler.spice. The corner spread
+       was set by the 3 fF of lsb-to-top_p coupling at the edge of the LSB
+       block rather than by Cp (failure note 3.3). A vss shield around the
+       block removes most of it and raises Cp to 16.2 fF, over the 10 fF
+       budget, which signoff/pending lists.
+     - sawtooth_nominal, 0.0069 LSB worst at fast_hot; the Cp script
+
+3. Stability and start-up
+=========================
+
+No stability row applies, because no amplifier in the converter has a
+feedback loop. The preamp is an open-loop PMOS pair with rppd loads and no
+common-mode feedback, and the bias is an rppd resistor into a diode-connected
+NMOS with mirrors, which has exactly one operating point and so needs no
+start-up circuit. The bias_start bench ramps the supply from zero in 1 us at
+every corner and prints each bias current once settled, with the settling
+time to 1 %.

@@ -90,3 +90,54 @@ the same trap is not walked into twice.
    at its metastable point (q and qb near 0.6 V), and the first transient
    steps failed as it resolved. The bench now sets the latch with comp low
    by an initial condition on q.
+
+3. Layout and extraction
+========================
+
+3.1 Magic painted over the cell of the previous run
+   layout/cdac.tcl loaded the cell that Magic had saved in build/magic on
+   its last run and painted on top of it, so a shape removed from the script
+   stayed in the GDS. A trial without the lsb Metal2 route extracted the
+   same 11.16 fF from lsb_p to the substrate as with it. The script now
+   deletes the saved cells before it draws.
+
+3.2 lsb node over the Cp budget on the first draw
+   The first array joined the lsb patches by a mesh of 3 um TopMetal1
+   straps and left on Metal2 under the plates, and the Cp script read
+   14.7 fF against the 10 fF budget. Magic puts about 37 aF/um of fringe from
+   every TopMetal1 edge to the substrate, even over a Metal5 plate, and the
+   Metal2 route cost 4.4 fF. The lsb patches are now a comb of 1.64 um
+   straps and the node leaves on TopMetal2, which read 9.7 fF.
+
+3.3 Sawtooth at the cap corners
+   With Cp at 9.7 fF and the bridge trimmed to 0.009 LSB at typical, the
+   extracted array read 0.078 LSB at slow_cold and 0.075 LSB at fast_hot at
+   nominal matching, against 0.05 LSB. A capacitance model of the extracted
+   netlist with the MIMs scaled by 0.9 and 1.1 gave the same figures. The
+   cause is the 4.4 fF from the lsb patches and route to top_p, which acts
+   with the bridge but does not scale with the MIMs. A vss TopMetal1 line in
+   the gaps around the LSB block cuts it to 1.95 fF and adds to Cp, and the
+   corner figures fell to 0.0069 LSB. Cp is 16.2 fF as a result.
+
+3.4 Bridge sized from the plan's formula
+   Cb = (16 Cu + Cp) / 15 sized the bridge for 6.16 um, and the extracted
+   array read a sawtooth of -0.24 LSB. The LSB plates couple 0.86 fF straight
+   onto top_p, mostly bit 3, and their fringe to the lsb node is smaller than
+   a unit's to its own plate. The script now solves for bits 0 to 3 spanning
+   15/16 of a unit with both terms, which gave 6.04 um and 0.009 LSB.
+
+3.5 Top-plate mesh cut by the lsb route
+   A TopMetal1 lsb route up the gap beside the LSB block needed the two
+   top-plate straps across that gap left out, which split the P top plate
+   into two nets of 41 and 23 units, and LVS refused it. The route went up
+   to TopMetal2 instead.
+
+3.6 TopVia2 not written
+   A 0.9 um square painted as via6 gave no cut in the GDS, because Magic
+   writes TopVia2 with a 0.5 um border inside the contact area. The
+   contact is now painted 1.9 um wide.
+
+3.7 Notch beside the TopVia2 landing
+   The 1.9 um landing on the 1.64 um lsb strap left notches of 1.55 um to
+   the lsb patches, and the kit's deck reported 8 TM1.b errors. The landing
+   now runs patch to patch.

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE   = rf"none|{NUMBER}(?:\.\.{NUMBER}\(sigma {NUMBER}\))?"
+VALUE   = rf"none|{NUMBER}(?:\.\.{NUMBER}(?:\(sigma {NUMBER}\))?)?"
 FIGURE  = re.compile(rf"(\w+)=({VALUE})")
 FIGURES = re.compile(rf"\w+=(?:{VALUE})(?:, \w+=(?:{VALUE}))*")
 ROW     = re.compile(r"row ([\w.+-]+), (met|missed|not measured)(?: on the [^:]+)?: .*")
