@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER  = r"[-+]?(?:\d+(?:\.(?!\.)\d*)?|\.\d+)(?:[eE][-+]?\d+)?"   # "0..1.14" is a range
 VALUE   = rf"none|{NUMBER}(?:\.\.{NUMBER}(?:\(sigma {NUMBER}\))?)?"
 FIGURE  = re.compile(rf"(\w+)=({VALUE})")
 FIGURES = re.compile(rf"\w+=(?:{VALUE})(?:, \w+=(?:{VALUE}))*")
@@ -226,6 +226,8 @@ def build_table(results, corners, benches, run_name):
     text = [
         f"The table below holds the figures and row verdicts that signoff sim printed for {run_name}, "
         f"one column for each crossing.{netlists}",
+        "",
+        "This file was written by scripts/crossings_table.py from the run's logs.",
         "",
         "| Figure or row | Limit | " + " | ".join(corners) + " |",
         "|---|---|" + "---|" * len(corners),

@@ -20,13 +20,13 @@ HEADER  = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n
 LOGS = {
     ("hot_low", "sampler_tracking"): [
         "sampler_tracking hot_low: tau_ns=0.0912, tau_spread_ns=0.0634, tau_source_ns=2.81, "
-        "edge=1.6675e-08..6.355e-08",
+        "edge=1.6675e-08..6.355e-08, level=0..1.14",
         "row tg_tau, met on the schematic: 0.0912 ns (at most 0.4) at hot_low",
         "row tg_tau_spread, met on the schematic: 0.0634 ns (at most 0.28) at hot_low",
     ],
     ("cold_fast", "sampler_tracking"): [
         "sampler_tracking cold_fast: tau_ns=0.213, tau_spread_ns=0.297, tau_source_ns=2.47, "
-        "edge=1.7e-08..6.4e-08",
+        "edge=1.7e-08..6.4e-08, level=0..1.26",
         "row tg_tau, met on the schematic: 0.213 ns (at most 0.4) at cold_fast",
         "row tg_tau_spread, missed on the schematic: 0.297 ns (at most 0.28) at cold_fast",
     ],
@@ -105,11 +105,13 @@ def test_known_table(tmp_path, capsys):
     assert status == 0 and errors == ""
     assert text.startswith("The table below holds the figures and row verdicts that signoff sim printed "
                            "for a test run, one column for each crossing. "
-                           "Blocks simulated from their schematic: sampler, cdac, bias, preamp, latch.\n")
+                           "Blocks simulated from their schematic: sampler, cdac, bias, preamp, latch.\n\n"
+                           "This file was written by scripts/crossings_table.py from the run's logs.\n")
     assert "| Figure or row | Limit | hot_low | cold_fast |\n|---|---|---|---|\n" in text
     assert "| sampler_tracking.tau_ns | | 0.0912 | 0.213 |" in text
     assert "| sampler_tracking.tau_source_ns | | 2.81 | 2.47 |" in text
     assert "| sampler_tracking.edge | | 1.6675e-08..6.355e-08 | 1.7e-08..6.4e-08 |" in text
+    assert "| sampler_tracking.level | | 0..1.14 | 0..1.26 |" in text
     assert ("| comp_offset.offset_mv | | -0.5512..0.1203 (sigma 0.474) "
             "| 0.3105..1.2741 (sigma 0.681) |") in text
     assert ("| row comparator_offset | at least -5, at most 5 "
@@ -175,7 +177,7 @@ def test_absent_figure_and_unmeasured_row(tmp_path, capsys):
     logs = dict(LOGS)
     tables = dict(TABLES)
     logs["hot_low", "sampler_tracking"] = [
-        "sampler_tracking hot_low: tau_spread_ns=0.0634, tau_source_ns=none, edge=1.6675e-08..6.355e-08",
+        "sampler_tracking hot_low: tau_spread_ns=0.0634, tau_source_ns=none, edge=1.6675e-08..6.355e-08, level=0..1.14",
         "row tg_tau, not measured: 1 of 1 runs gave no value: the measure tau found nothing",
         "row tg_tau_spread, met on the schematic: 0.0634 ns (at most 0.28) at hot_low",
     ]
