@@ -33,7 +33,7 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample
 
 ### 2.1 Converter
 
-The table below gives every row of signoff/cuyo.toml. The figures come from `signoff run signoff/cuyo.toml` on the tree of commit 7893b45, run once outside CI on 8 cores. The capacitor array in every bench is the netlist extracted from its layout, and the other blocks are their schematics. Mismatch rows take 30 fixed seeds at each corner.
+The table below gives every row of signoff/cuyo.toml. The figures come from `signoff run signoff/cuyo.toml` on the tree of commit 7893b45, run once outside CI on 8 cores, and the clean-clone CI run of commit 5b0d3d6 (699 s of wall time on 8 cores) gave the same figures. The capacitor array in every bench is the netlist extracted from its layout, and the other blocks are their schematics. Mismatch rows take 30 fixed seeds at each corner.
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ No stability row applies, because no amplifier has a feedback loop. The preamp i
 
 ### 2.2 Drawn array
 
-The table below gives every row of signoff/cdac.toml from `signoff run signoff/cdac.toml` on commit 7893b45, run once outside CI. DRC (the kit's KLayout deck) finds no error on either array, LVS matches both, and the extracted netlists hold capacitance only. The weight bench holds the sampler, preamp and bias from their schematics, which are not drawn, so the tool reports these rows as met on the schematic and signoff/pending lists them.
+The table below gives every row of signoff/cdac.toml from `signoff run signoff/cdac.toml` on commit 7893b45, run once outside CI, and the CI run of commit 5b0d3d6 gave the same figures. DRC (the kit's KLayout deck) finds no error on either array, LVS matches both, and the extracted netlists hold capacitance only. The weight bench holds the sampler, preamp and bias from their schematics, which are not drawn, so the tool reports these rows as met on the schematic and signoff/pending lists them.
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|
@@ -129,19 +129,19 @@ The table below gives the main figures of `make crossings` on commit 7893b45 (th
 
 ### 2.5 Bench times
 
-The table below gives the time of one run of each bench, read from the file times of its folders in the `signoff run` of section 2.1, while other runs shared the 8 cores. adc_dc took 393 to 401 s a run on the schematic array in the CI run of the first cut, and 449 to 459 s with the extracted array. With three runs sharing the cores in the crossing run it took 273 to 292 s. DRC of both arrays takes 9 s, LVS 1 s and extraction 1 s, and `signoff extract` of one array 1.5 s.
+The table below gives the time of one run of each bench, read from the file times of its folders in the clean-clone CI run of commit 5b0d3d6, while other runs shared the 8 cores. adc_dc took 393 to 401 s a run on the schematic array in the CI run of the first cut and 268 to 279 s with the extracted array in this one, so the load on the shared cores moves it by more than the extracted capacitors do. In a `signoff run` outside CI with more runs in parallel it took 449 to 459 s. DRC of both arrays takes 6 to 9 s, LVS 1 s and extraction 1 s, and `signoff extract` of one array 1.5 s.
 
 | bench | one run | budget |
 |---|---|---|
-| adc_dc | 449 to 459 s | 5 min |
-| adc_power | 379 s | 8 min |
-| model_codes | 304 to 323 s | 6 min |
-| comp_offset | 7 to 15 s a sample | 10 s |
-| comp_decision | 5 to 6 s | 10 s |
-| cdac_linearity | 1 to 4 s a sample | 10 s |
-| sampler_tracking | 6 to 7 s | 10 s |
-| bias_start | 2 to 3 s | 10 s |
-| model_sndr | 9 to 16 s a sample | 30 s |
+| adc_dc | 268 to 279 s | 5 min |
+| adc_power | 226 s | 8 min |
+| model_codes | 277 to 299 s | 6 min |
+| comp_offset | 5 to 7 s a sample | 10 s |
+| comp_decision | 3 to 4 s | 10 s |
+| cdac_linearity | 0 to 2 s a sample | 10 s |
+| sampler_tracking | 4 to 5 s | 10 s |
+| bias_start | 2 s | 10 s |
+| model_sndr | 6 to 13 s a sample | 30 s |
 
 ## 3. Drawn array
 
