@@ -32,6 +32,12 @@ def cmim(width, length):
     return AREA_CAP * width * length + PERIMETER_CAP * 2 * (width + length)
 
 
+def cmim_width(capacitance, length):
+    """Width of a cap_cmim of the given length and capacitance, on the grid."""
+    width = (capacitance - 2 * PERIMETER_CAP * length) / (AREA_CAP * length + 2 * PERIMETER_CAP)
+    return snap(width)
+
+
 def snap(value):
     return round(value / GRID) * GRID
 

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_cdac import LSB_BITS, UNIT_SIDE, cmim, snap  # noqa: E402
+from gen_cdac import LSB_BITS, UNIT_SIDE, cmim, cmim_width, snap  # noqa: E402
 
 SIDES      = ["p", "n"]
 EPSILON_OX = 3.45e-11        # F/m, SiO2
@@ -92,11 +92,16 @@ def read_extracted(path):
 # Sampler: wire estimate and reset drain
 # -----------------------------------------------------------------------------
 
-def read_sampler(path, side):
-    """The cparasitic on lsb_<side> and the reset device whose drain is lsb_<side>."""
+def read_sampler(path):
+    """Per side, the cparasitic on lsb_<side> and the reset device draining it."""
+    lines = spice_lines(path)
+    return {side: sampler_side(path, lines, side) for side in SIDES}
+
+
+def sampler_side(path, lines, side):
     node = f"lsb_{side}"
     wire = device = None
-    for where, fields in spice_lines(path):
+    for where, fields in lines:
         if len(fields) < 4 or not fields[0].lower().startswith("x") or fields[1] != node:
             continue
         if fields[3] == "cparasitic":
@@ -154,7 +159,7 @@ def classify(couplings, mims, side):
     node = f"lsb_{side}"
     lsb_plates = {f"b{side}{bit}" for bit, _ in LSB_BITS}
     classes = {"parallel": 0.0, "cross": 0.0, "lsb_plates": 0.0, "msb_plates": 0.0,
-               "other": 0.0}
+               "other": 0.0, "terminator": 0.0}
     others = {}
     for first, second, value in couplings:
         if node not in (first, second) or first == second:
@@ -166,6 +171,8 @@ def classify(couplings, mims, side):
             classes["cross"] += value
         elif net in lsb_plates:
             classes["lsb_plates"] += value
+            if net == f"b{side}t":
+                classes["terminator"] += value
         elif re.fullmatch(rf"b{side}[0-9e]", net):
             classes["msb_plates"] += value
         else:
@@ -176,17 +183,14 @@ def classify(couplings, mims, side):
     # their weight without the bridge's division by 16. The terminator holds
     # no code, so its share is kept apart.
     bits = {f"b{side}{bit}" for bit in range(4)}
-    direct = terminator = 0.0
+    direct = 0.0
     for first, second, value in couplings:
         pair = {first, second}
         if pair & bits and f"top_{side}" in pair:
             direct += value
         elif pair & bits and f"top_{other}" in pair:
             direct -= value
-        elif pair == {node, f"b{side}t"}:
-            terminator += value
     classes["direct"] = direct
-    classes["terminator"] = terminator
 
     units = [m for m in mims if m[0] == node and m[1] in lsb_plates]
     if len(units) != 16 or sum(m[1] == f"b{side}t" for m in units) != 1:
@@ -199,26 +203,15 @@ def classify(couplings, mims, side):
     return classes, others, msb_fringe / len(msb)
 
 
-def bridge_width(target_mim):
-    """Width of a cap_cmim of length UNIT_SIDE holding target_mim (fF)."""
-    low, high = 1.0, 4 * UNIT_SIDE
-    for _ in range(60):
-        middle = (low + high) / 2
-        if cmim(middle, UNIT_SIDE) < target_mim:
-            low = middle
-        else:
-            high = middle
-    return snap(low)
-
-
 def report(extracted, sampler, parameters):
     couplings, mims = read_extracted(extracted)
     kit = kit_nmos_parameters(parameters)
+    loads = read_sampler(sampler)
     unit_mim = cmim(UNIT_SIDE, UNIT_SIDE)
     widths = []
     for side in SIDES:
         classes, others, unit_fringe = classify(couplings, mims, side)
-        (wire, wire_where), (device, device_where) = read_sampler(sampler, side)
+        (wire, wire_where), (device, device_where) = loads[side]
         drain = drain_capacitance(device, kit)
 
         # C_LT is every capacitance on the node but the bridge's. Bits 0 to 3
@@ -236,7 +229,7 @@ def report(extracted, sampler, parameters):
         target = 15 * unit / 16 - direct
         bridge = target * total / (switched - target)
         drawn = bridge - classes["parallel"] / FEMTO
-        width = bridge_width(drawn)
+        width = cmim_width(drawn, UNIT_SIDE)
         widths.append(width)
 
         print(f"lsb_{side}")
