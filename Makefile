@@ -30,13 +30,19 @@ cdac:
 
 # Drawn arrays. Magic reads its script from stdin when the script stops on an
 # error, so stdin is closed, and a GDS left from an earlier run is removed.
-layout: build/gds/cdac.gds build/gds/cdac_unit_bridge.gds
+layout: build/gds/cdac.gds build/gds/cdac_unit_bridge.gds build/gds/lsb_reset.gds
 
 build/gds/%.gds: layout/cdac.tcl spice/%.spice
 	mkdir -p $(@D)
 	rm -f $@
 	CDAC_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > $(@D)/$*.log 2>&1
 	test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+build/gds/lsb_reset.gds: layout/lsb_reset.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lsb_reset.tcl < /dev/null > $(@D)/lsb_reset.log 2>&1
+	test -s $@ || { cat $(@D)/lsb_reset.log; exit 1; }
 
 include rtl/rtl.mk
 

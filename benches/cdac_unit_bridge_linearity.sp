@@ -1,6 +1,7 @@
-CDAC bit weights by AC, array with a bridge of one unit
+CDAC bit weights by AC, the drawn array with a bridge of one unit
 * =============================================================================
-* cdac_unit_bridge_linearity.sp    Bit weights of the unit-bridge array
+* cdac_unit_bridge_linearity.sp    Bit weights of the unit-bridge array with
+*                                  its drawn lsb resets
 * =============================================================================
 
 xcdac 0 top_p top_n lsb_p lsb_n
@@ -8,6 +9,7 @@ xcdac 0 top_p top_n lsb_p lsb_n
 + bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt
 + cdac_unit_bridge
 
+.include benches/cdac_array_loads.inc
 .include benches/cdac_weights.inc
 
 .end

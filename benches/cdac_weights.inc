@@ -1,5 +1,6 @@
 * =============================================================================
-* cdac_weights.inc    Weight bench around one capacitor array
+* cdac_weights.inc    Sources and AC steps of the weight benches; the deck
+*                     that includes it holds the array and what loads it
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -10,16 +11,6 @@ vvdd     vdd       0          {vdd}
 vvref    vref_src  0          {vref}
 rref     vref_src  vref_wire  10
 lref     vref_wire vref       1n
-
-vinp_src inp_src   0          0.45
-rinp     inp_src   vinp       500
-vinn_src inn_src   0          0.45
-rinn     inn_src   vinn       500
-
-* Conversion state: sample and sample_top low
-vlow     low_src   0          0
-rsample  low_src   sample     50
-rtop     low_src   sample_top 50
 
 * Bottom plates at the first trial (b9 set), each through 10 ohm
 vbp9     bp9_src   0          dc {vref} ac 0
@@ -72,19 +63,11 @@ vbnt     bnt_src   0          dc {vref} ac 0
 rbnt     bnt_src   bnt        10
 
 * -----------------------------------------------------------------------------
-* Blocks
+* Operating point of the floating top plates
 * -----------------------------------------------------------------------------
 
-xsampler vdd 0 vinp vinn vcm sample sample_top top_p top_n lsb_p lsb_n
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bn9 bn8 bn7 bn6 bn5 bn4 bne
-+ sampler
-
-
-xbias   vdd 0 vref vbp vcm bias
-xpreamp vdd 0 vbp top_n top_p outp outn preamp
-
-* The top plates float in conversion, and the preamp's gate leakage alone
-* would lift them near 0.77 V. A 10 Mohm path to vcm holds the operating point
+* The top plates float in conversion, and with the preamp on them its gate
+* leakage alone would lift them near 0.77 V. A 10 Mohm path to vcm holds the operating point
 * at the sampled level. It loads each top plate by 1/230 of its admittance at
 * 1 MHz, the same for every plate of a side, so the weight ratios are kept.
 rhold_p  top_p     vcm        10meg

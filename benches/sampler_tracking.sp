@@ -29,9 +29,11 @@ rbits    low_src   bits       50
 * Blocks
 * -----------------------------------------------------------------------------
 
-xsampler vdd 0 vinp vinn vcm sample sample_top top_p top_n lsb_p lsb_n
+xsampler vdd 0 vinp vinn vcm sample sample_top top_p top_n reset_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bpe bn9 bn8 bn7 bn6 bn5 bn4 bne
 + sampler
+xrlp     lsb_p     reset_n    0         lsb_reset
+xrln     lsb_n     reset_n    0         lsb_reset
 
 xcdac 0 top_p top_n lsb_p lsb_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt

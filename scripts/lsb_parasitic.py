@@ -89,37 +89,43 @@ def read_extracted(path):
 
 
 # -----------------------------------------------------------------------------
-# Sampler: wire estimate and reset drain
+# Drawn lsb reset: route from the array's pin and the switch's drain
 # -----------------------------------------------------------------------------
 
-def read_sampler(path):
-    """Per side, the cparasitic on lsb_<side> and the reset device draining it."""
-    lines = spice_lines(path)
-    return {side: sampler_side(path, lines, side) for side in SIDES}
-
-
-def sampler_side(path, lines, side):
-    node = f"lsb_{side}"
-    wire = device = None
-    for where, fields in lines:
-        if len(fields) < 4 or not fields[0].lower().startswith("x") or fields[1] != node:
-            continue
-        if fields[3] == "cparasitic":
-            values = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
-            if "c" not in values:
-                raise NetlistError(f"{where}: cparasitic without c")
-            wire = (number(values["c"], where), where)
-        elif len(fields) >= 6 and fields[5].endswith("_nmos"):
+def read_reset(path):
+    """Route capacitance on the cell's lsb port and the device draining it."""
+    route = 0.0
+    routes = device = None
+    opened = closed = False
+    for where, fields in spice_lines(path):
+        head = fields[0].lower()
+        if head == ".subckt":
+            opened = True
+            if "lsb" not in fields[2:]:
+                raise NetlistError(f"{where}: the subcircuit has no lsb port")
+        elif head == ".ends":
+            closed = True
+        elif head.startswith("c") and len(fields) == 4:
+            if "lsb" in fields[1:3]:
+                route += number(fields[3], where)
+                routes = where
+        elif head.startswith("x") and len(fields) >= 6 and fields[5].endswith("_nmos"):
+            if fields[1] != "lsb":
+                raise NetlistError(f"{where}: the reset device's drain is not on lsb")
             values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
             missing = [key for key in ("w", "ad", "pd") if key not in values]
             if missing:
                 raise NetlistError(f"{where}: reset device without {', '.join(missing)}")
             device = ({key: number(values[key], where) for key in ("w", "ad", "pd")}, where)
-    if wire is None:
-        raise NetlistError(f"{path}: no cparasitic wire estimate on {node}")
+        else:
+            raise NetlistError(f"{where}: cannot read '{' '.join(fields)}'")
+    if not opened or not closed:
+        raise NetlistError(f"{path}: no complete subcircuit")
+    if routes is None:
+        raise NetlistError(f"{path}: no extracted capacitance on lsb")
     if device is None:
-        raise NetlistError(f"{path}: no reset device with its drain on {node}")
-    return wire, device
+        raise NetlistError(f"{path}: no reset device with its drain on lsb")
+    return (route, path), device
 
 
 def kit_nmos_parameters(path):
@@ -203,15 +209,14 @@ def classify(couplings, mims, side):
     return classes, others, msb_fringe / len(msb)
 
 
-def report(extracted, sampler, parameters):
+def report(extracted, reset, parameters):
     couplings, mims = read_extracted(extracted)
     kit = kit_nmos_parameters(parameters)
-    loads = read_sampler(sampler)
+    (wire, wire_where), (device, device_where) = read_reset(reset)
     unit_mim = cmim(UNIT_SIDE, UNIT_SIDE)
     widths = []
     for side in SIDES:
         classes, others, unit_fringe = classify(couplings, mims, side)
-        (wire, wire_where), (device, device_where) = loads[side]
         drain = drain_capacitance(device, kit)
 
         # C_LT is every capacitance on the node but the bridge's. Bits 0 to 3
@@ -244,7 +249,7 @@ def report(extracted, sampler, parameters):
         print(f"  to MSB plates           {classes['msb_plates'] / FEMTO:8.3f} fF  quiet")
         for net, value in sorted(others.items()):
             print(f"  to {net:<20} {value / FEMTO:8.3f} fF  quiet")
-        print(f"  wire to reset switch    {wire / FEMTO:8.3f} fF  quiet ({wire_where})")
+        print(f"  route to reset switch   {wire / FEMTO:8.3f} fF  quiet ({wire_where})")
         print(f"  reset drain             {drain / FEMTO:8.3f} fF  quiet ({device_where})")
         print(f"  LSB segment S           {segment:8.3f} fF  against 16 U = {16 * unit:.3f}")
         print(f"  bits 0-3, S15           {switched:8.3f} fF")
@@ -263,11 +268,12 @@ def main():
     parser = argparse.ArgumentParser(description="Classify the extracted lsb capacitors"
                                      " and print the bridge width.")
     parser.add_argument("extracted", nargs="?", default="build/extracted/cdac.spice")
-    parser.add_argument("--sampler", default="spice/sampler.spice")
+    parser.add_argument("--reset", default="build/extracted/lsb_reset.spice",
+                        help="extracted lsb_reset cell, from signoff extract")
     parser.add_argument("--parameters", default=str(kit / "sg13g2_moslv_parm.lib"))
     args = parser.parse_args()
     try:
-        report(args.extracted, args.sampler, args.parameters)
+        report(args.extracted, args.reset, args.parameters)
     except NetlistError as error:
         print(f"lsb_parasitic: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@
 * netlist (build/sar_register_cells.spice), both with subckt sar_register.
 
 .include sampler.spice
+.include lsb_reset.spice
 .include cdac.spice
 .include cdac_driver.spice
 .include preamp.spice
@@ -17,8 +18,12 @@
 * ---------------------------------------------------------------------------
 * Sampling and array
 * ---------------------------------------------------------------------------
-Xsampler vdd vss vinp vinn vcm sample sample_top top_p top_n lsb_p lsb_n
+Xsampler vdd vss vinp vinn vcm sample sample_top top_p top_n reset_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bpe bn9 bn8 bn7 bn6 bn5 bn4 bne sampler
+
+* lsb resets at the array's lsb pins, on the sampler's reset_n
+Xrlp lsb_p reset_n vss lsb_reset
+Xrln lsb_n reset_n vss lsb_reset
 
 Xcdac vss top_p top_n lsb_p lsb_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt

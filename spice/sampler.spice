@@ -2,7 +2,7 @@
 * sampler.spice    Bottom-plate input switches and resets
 * =============================================================================
 
-.subckt sampler vdd vss vinp vinn vcm sample sample_top top_p top_n lsb_p lsb_n
+.subckt sampler vdd vss vinp vinn vcm sample sample_top top_p top_n reset_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bpe bn9 bn8 bn7 bn6 bn5 bn4 bne
 
 *------------------------------------------------------------------------------
@@ -17,7 +17,8 @@ xs2p      sample_n  sample_b  vdd       vdd  sg13_lv_pmos w=12u l=0.13u ng=2 as=
 xs3n      sample_p  sample_n  vss       vss  sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xs3p      sample_p  sample_n  vdd       vdd  sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
-* sample_top to the resets
+* sample_top to the resets. reset_n also leaves the block for the lsb resets
+* (lsb_reset), a drawn cell of their own at the array's lsb pins.
 xt1n      top_b     sample_top vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xt1p      top_b     sample_top vdd       vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xt2n      reset_n   top_b     vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -55,13 +56,8 @@ xtgppe    vinp      sample_p  bpe       vdd  sg13_lv_pmos w=5.625u l=0.3u as=1.6
 xrtnp     top_p     reset_n   vcm       vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xrtpp     top_p     reset_p   vcm       vdd  sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
-* lsb reset
-xrlp      lsb_p     reset_n   vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-
-* Wires from the array's pins, which extraction of the array does not hold.
-* The reset switch sits at the lsb pin, about 10 um of Metal2 away. The top
-* plate runs about 100 um on TopMetal1 to the preamp gates.
-xwlsbp    lsb_p     vss       cparasitic  c=1f
+* Wire from the array's top-plate pin, which no drawn cell holds yet: about
+* 100 um of TopMetal1 to the preamp gates.
 xwtopp    top_p     vss       cparasitic  c=10f
 
 *------------------------------------------------------------------------------
@@ -90,11 +86,7 @@ xtgpne    vinn      sample_p  bne       vdd  sg13_lv_pmos w=5.625u l=0.3u as=1.6
 xrtnn     top_n     reset_n   vcm       vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xrtpn     top_n     reset_p   vcm       vdd  sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
-* lsb reset
-xrln      lsb_n     reset_n   vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-
-* Wires from the array's pins
-xwlsbn    lsb_n     vss       cparasitic  c=1f
+* Wire from the array's top-plate pin
 xwtopn    top_n     vss       cparasitic  c=10f
 
 .ends sampler

@@ -1,0 +1,165 @@
+# =============================================================================
+# test_lsb_parasitic.py    Classes of the lsb capacitors and the bridge width,
+#                          on small netlists written by each test
+# =============================================================================
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parent.parent / "scripts" / "lsb_parasitic.py"
+KIT_PARAMETERS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                  / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
+
+spec = importlib.util.spec_from_file_location("lsb_parasitic", SCRIPT)
+lsb_parasitic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lsb_parasitic)
+
+FEMTO = 1e-15
+UNIT_WIDTHS = {"3": 8, "2": 4, "1": 2, "0": 1, "t": 1}
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def reset_cell(path, extra=()):
+    return write(path, [
+        "* lsb_reset, extracted by Magic",
+        ".subckt lsb_reset lsb reset_n vss",
+        "X0 lsb reset_n vss vss sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=0.3u l=0.13u",
+        "Cw0 lsb reset_n 2e-17",
+        "Cw1 lsb vss 1.0e-15",
+        *extra,
+        ".ends lsb_reset",
+    ])
+
+
+def array_cell(path, vss_ff=4.0, fringe_ff=1.0):
+    """Both lsb nodes with 16 ideal units each, 32 MSB units and a quiet load.
+
+    Each LSB plate couples to its lsb node by the same fringe per unit as bit
+    9 does to its top plate, so every unit, LSB or MSB, weighs U.
+    """
+    lines = [".subckt cdac vss top_p top_n lsb_p lsb_n bp9 bp3 bp2 bp1 bp0 bpt"
+             " bn9 bn3 bn2 bn1 bn0 bnt"]
+    for side in ("p", "n"):
+        index = 0
+        for bit, count in UNIT_WIDTHS.items():
+            for _ in range(count):
+                lines.append(f"X{side}{index} lsb_{side} b{side}{bit} cap_cmim w=6u l=6u")
+                index += 1
+            lines.append(f"C{side}{index} lsb_{side} b{side}{bit} {count * fringe_ff}f")
+            index += 1
+        for _ in range(32):
+            lines.append(f"X{side}{index} top_{side} b{side}9 cap_cmim w=6u l=6u")
+            index += 1
+        lines.append(f"C{side}{index} top_{side} b{side}9 {32 * fringe_ff}f")
+        lines.append(f"C{side}{index + 1} lsb_{side} vss {vss_ff}f")
+    lines.append(".ends cdac")
+    return write(path, lines)
+
+
+# -----------------------------------------------------------------------------
+# Drawn reset cell
+# -----------------------------------------------------------------------------
+
+def test_reset_route_and_drain(tmp_path):
+    (route, _), (device, _) = lsb_parasitic.read_reset(reset_cell(tmp_path / "r.spice"))
+    assert route == pytest.approx(1.02e-15)
+    assert device["w"] == pytest.approx(0.3e-6)
+    assert device["ad"] == pytest.approx(0.1e-12)
+    assert device["pd"] == pytest.approx(1.2e-6)
+
+
+def test_reset_missing_file_fails(tmp_path):
+    with pytest.raises(lsb_parasitic.NetlistError, match="missing"):
+        lsb_parasitic.read_reset(tmp_path / "none.spice")
+
+
+def test_reset_unread_line_fails(tmp_path):
+    path = reset_cell(tmp_path / "r.spice", extra=["R0 lsb vss 10"])
+    with pytest.raises(lsb_parasitic.NetlistError, match="cannot read"):
+        lsb_parasitic.read_reset(path)
+
+
+def test_reset_without_device_fails(tmp_path):
+    path = write(tmp_path / "r.spice", [".subckt lsb_reset lsb reset_n vss",
+                                        "Cw1 lsb vss 1e-15", ".ends lsb_reset"])
+    with pytest.raises(lsb_parasitic.NetlistError, match="no reset device"):
+        lsb_parasitic.read_reset(path)
+
+
+def test_reset_truncated_fails(tmp_path):
+    path = write(tmp_path / "r.spice", [".subckt lsb_reset lsb reset_n vss",
+                                        "Cw1 lsb vss 1e-15"])
+    with pytest.raises(lsb_parasitic.NetlistError, match="no complete subcircuit"):
+        lsb_parasitic.read_reset(path)
+
+
+# -----------------------------------------------------------------------------
+# Classes
+# -----------------------------------------------------------------------------
+
+def test_each_other_net_in_its_class(tmp_path):
+    path = array_cell(tmp_path / "a.spice")
+    couplings, mims = lsb_parasitic.read_extracted(path)
+    couplings += [("lsb_p", "top_p", 2e-15), ("top_n", "lsb_p", 0.5e-15),
+                  ("lsb_p", "bp9", 0.3e-15), ("bp0", "top_p", 0.6e-15),
+                  ("bp1", "top_n", 0.1e-15)]
+    classes, others, unit_fringe = lsb_parasitic.classify(couplings, mims, "p")
+    assert classes["parallel"] == pytest.approx(2e-15)
+    assert classes["cross"] == pytest.approx(0.5e-15)
+    assert classes["lsb_plates"] == pytest.approx(16e-15)
+    assert classes["terminator"] == pytest.approx(1e-15)
+    assert classes["msb_plates"] == pytest.approx(0.3e-15)
+    assert classes["direct"] == pytest.approx(0.5e-15)
+    assert others == {"vss": pytest.approx(4e-15)}
+    assert unit_fringe == pytest.approx(1e-15)
+
+
+def test_fifteen_units_count_against_missing_one(tmp_path):
+    path = array_cell(tmp_path / "a.spice")
+    text = path.read_text().replace("Xp0 lsb_p bp3 cap_cmim w=6u l=6u\n", "")
+    path.write_text(text)
+    couplings, mims = lsb_parasitic.read_extracted(path)
+    with pytest.raises(lsb_parasitic.NetlistError, match="15 LSB units"):
+        lsb_parasitic.classify(couplings, mims, "p")
+
+
+# -----------------------------------------------------------------------------
+# Bridge
+# -----------------------------------------------------------------------------
+
+def test_bridge_is_sixteen_units_and_cp_over_fifteen(tmp_path):
+    # With equal units and no coupling onto the top plate, the script's bridge
+    # X C_LT / (S15 - X) reduces to the plan's (16 U + Cp) / 15, and Cp is the
+    # quiet load, the route and the drain.
+    array = array_cell(tmp_path / "a.spice")
+    reset = reset_cell(tmp_path / "r.spice")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(array), "--reset", str(reset),
+                             "--parameters", str(KIT_PARAMETERS)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    unit = float(re.search(r"unit U\s+([0-9.]+) fF", result.stdout).group(1))
+    drain = float(re.search(r"reset drain\s+([0-9.]+) fF", result.stdout).group(1))
+    parasitic = float(re.search(r"Cp = C_LT - 16 U\s+([0-9.]+) fF", result.stdout).group(1))
+    bridge = float(re.search(r"bridge Cb\s+([0-9.]+) fF", result.stdout).group(1))
+    assert 0.1 < drain < 0.5
+    assert parasitic == pytest.approx(4.0 + 1.02 + drain, abs=0.002)
+    assert bridge == pytest.approx((16 * unit + parasitic) / 15, abs=0.002)
+
+
+def test_missing_array_fails_with_message(tmp_path):
+    reset = reset_cell(tmp_path / "r.spice")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"),
+                             "--reset", str(reset), "--parameters", str(KIT_PARAMETERS)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "missing" in result.stderr
