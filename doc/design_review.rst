@@ -143,22 +143,24 @@ script on commit 418d5a1.
        the other top plate 0 fF, to the LSB plates (switched), and the rest
        as Cp. It also takes the LSB plates' own coupling onto the top plate
        (D, 0.68 fF), which the plan did not name.
-     - the script's printed classes; sawtooth_nominal_typical 0.0009 LSB
+     - the script's printed classes; sawtooth_nominal_typical 0.0023 LSB
    * - L4
      - A switched plate beside the bridge couples straight onto top_p.
      - The bridge at (1, 0) has its terminator on one side, the top-plate
        via site above and dummies on the two others. The Metal5 plates are
        3.4 um apart.
-     - sawtooth_extracted 0.038 LSB over 30 samples; D in the Cp script
+     - sawtooth_extracted 0.037 LSB over 30 samples; D in the Cp script
    * - L5
      - A fixed Cp above 10 fF would leave more than 0.02 LSB at a cap corner.
-     - The lsb route is drawn in the cell to its pin, and the 10 um to the
-       reset switch is a cparasitic in spice/sampler.spice. The corner spread
-       was set by the 3 fF of lsb-to-top_p coupling at the edge of the LSB
-       block rather than by Cp (failure note 3.3). A vss shield around the
-       block removes most of it and raises Cp to 16.2 fF, over the 10 fF
-       budget, which signoff/pending lists.
-     - sawtooth_nominal, 0.0069 LSB worst at fast_hot; the Cp script
+     - The lsb route is drawn in the cell to its pin. The reset switch and
+       its route from that pin are a drawn cell of their own (lsb_reset,
+       layout/lsb_reset.tcl), extracted with the array, and every bench
+       that holds the array holds it too. The corner spread was set by the
+       3 fF of lsb-to-top_p coupling at the edge of the LSB block rather
+       than by Cp (failure note 3.3). A vss shield around the block removes
+       most of it and raises Cp to 16.4 fF, over the 10 fF budget, which
+       signoff/pending lists.
+     - sawtooth_nominal, 0.006 LSB worst at slow_cold; the Cp script
 
 3. Stability and start-up
 =========================

@@ -2,9 +2,9 @@
 .. failures.rst    Design failures met and their fixes
 .. ============================================================================
 
-========================
+==========================
 Cuyo-Split design failures
-========================
+==========================
 
 Each failure met during design is kept here with its cause and fix, so that
 the same trap is not walked into twice.
@@ -141,3 +141,12 @@ the same trap is not walked into twice.
    The 1.9 um landing on the 1.64 um lsb strap left notches of 1.55 um to
    the lsb patches, and the kit's deck reported 8 TM1.b errors. The landing
    now runs patch to patch.
+
+3.8 Drawn reset cell simulated from its schematic
+   With the lsb reset drawn as a cell and placed inside the sampler, the
+   converter's weight bench read a sawtooth of 0.0139 LSB at typical against
+   0.0023 LSB on the array's own bench. signoff fills in the subcircuits of a
+   block simulated from its schematic from their schematics too, so the
+   reset came without its route and with no drain area. The reset cells now
+   sit beside the sampler at the top level, on its reset_n port, and both
+   benches read 0.0022 to 0.0023 LSB.
