@@ -35,7 +35,7 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample
 
 ### 2.1 Converter
 
-The table below gives every row of signoff/cuyo.toml. The figures come from `signoff run signoff/cuyo.toml` on the tree of commit 7893b45, run once outside CI on 8 cores, and the clean-clone CI run of commit 5b0d3d6 (699 s of wall time on 8 cores) gave the same figures. The capacitor array in every bench is the netlist extracted from its layout, and the other blocks are their schematics. Mismatch rows take 30 fixed seeds at each corner.
+The table below gives every row of signoff/cuyo.toml. The figures come from the clean-clone CI run of commit 72f5935 (718 s of wall time on 8 cores). The capacitor array and the lsb resets in every bench are the netlists extracted from their layouts, and the other blocks are their schematics. Mismatch rows take 30 fixed seeds at each corner.
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|
@@ -43,11 +43,11 @@ The table below gives every row of signoff/cuyo.toml. The figures come from `sig
 | code error, eight DC inputs, every corner | ±2 LSB | 0 LSB | every corner | schematic blocks, extracted array, adc_dc |
 | total power at 4 MS/s, register as standard cells | 600 uW | 321 uW | typical | schematic blocks, extracted array, adc_power (two conversions) |
 | comparator offset, \|mean\| + 3 sigma | 5 mV (stretch 3.5 mV) | 1.75 mV | fast_hot | schematic, comp_offset |
-| \|INL\|, endpoint fit | 1.0 LSB | 0.404 LSB | fast_hot sample 22 | extracted array, cdac_linearity |
-| sawtooth step at the 16-code boundaries | 0.2 LSB | 0.046 LSB | fast_hot sample 26 | extracted array, cdac_linearity |
-| largest boundary DNL (project stretch row) | 0.2 LSB | 0.607 LSB, missed | fast_hot sample 24 | extracted array, cdac_linearity |
-| SNDR at 101/1024 fs, -1 dBFS | 57 dB | 59.04 dB | fast_hot sample 5 | model, model_sndr, with the extracted array's weights |
-| SNDR at typical (stretch) | 59.5 dB | 59.25 dB, missed | typical sample 24 | model, model_sndr |
+| \|INL\|, endpoint fit | 1.0 LSB | 0.402 LSB | fast_hot sample 22 | extracted array, cdac_linearity |
+| sawtooth step at the 16-code boundaries | 0.2 LSB | 0.043 LSB | fast_hot sample 26 | extracted array, cdac_linearity |
+| largest boundary DNL (project stretch row) | 0.2 LSB | 0.603 LSB, missed | fast_hot sample 24 | extracted array, cdac_linearity |
+| SNDR at 101/1024 fs, -1 dBFS | 57 dB | 59.04 dB | fast_hot sample 22 | model, model_sndr, with the extracted array's weights |
+| SNDR at typical (stretch) | 59.5 dB | 59.22 dB, missed | typical sample 24 | model, model_sndr |
 | model code against transistor code | ±1 LSB | 0 LSB | every corner | model and transistors, model_codes |
 | lowest lsb node while converting (project row) | -0.1 V | -0.078 V | fast_hot | schematic blocks, extracted array, adc_dc |
 | TG time constant (project row) | 0.4 ns | 0.224 ns | slow_cold | schematic, sampler_tracking |
@@ -115,7 +115,7 @@ Cp is over the 10 fF budget of the plan. The budget was set to hold the sawtooth
 
 ### 2.4 Crossings
 
-The table below gives the main figures of `make crossings` on commit 7893b45 (the tree differed only in signoff/pending), run once outside CI, at the three crossings of the specification's ranges. The capacitor array is the extracted netlist. doc/crossings.md holds the whole table that the run wrote. Every block works at every crossing and every row holds, except the boundary DNL stretch row, which is missed at every corner too.
+The table below gives the main figures of `make crossings` on commit 7893b45 (the tree differed only in signoff/pending), run once outside CI, at the three crossings of the specification's ranges. That commit still had the lsb reset and its wire as schematic estimates, which moved the locked corners' INL and sawtooth by under 0.004 LSB when they were drawn; the crossings were not run again. The capacitor array is the extracted netlist. doc/crossings.md holds the whole table that the run wrote. Every block works at every crossing and every row holds, except the boundary DNL stretch row, which is missed at every corner too.
 
 | figure | limit | fast_hot_low (ff, 1.14 V, 85 C, bcs) | slow_fast_passives (ss, 1.14 V, -40 C, bcs) | fast_slow_passives (ff, 1.26 V, 85 C, wcs) |
 |---|---|---|---|---|
@@ -132,19 +132,19 @@ The table below gives the main figures of `make crossings` on commit 7893b45 (th
 
 ### 2.5 Bench times
 
-The table below gives the time of one run of each bench, read from the file times of its folders in the clean-clone CI run of commit 5b0d3d6, while other runs shared the 8 cores. adc_dc took 393 to 401 s a run on the schematic array in the CI run of the first cut and 268 to 279 s with the extracted array in this one, so the load on the shared cores moves it by more than the extracted capacitors do. In a `signoff run` outside CI with more runs in parallel it took 449 to 459 s. DRC of both arrays takes 6 to 9 s, LVS 1 s and extraction 1 s, and `signoff extract` of one array 1.5 s.
+The table below gives the time of one run of each bench, read from the file times of its folders in the clean-clone CI run of commit 72f5935, while other runs shared the 8 cores. adc_dc took 393 to 401 s a run on the schematic array in the CI run of the first cut, 268 to 279 s with the extracted array in the CI run of commit 5b0d3d6, and 303 to 326 s in this one, over its 5 min budget while the cores are shared. Run alone on one thread (`signoff sim signoff/cuyo.toml adc_dc --corner fast_hot` on the tree of commit b2d2662, with one short run beside it) it took 286 s, inside the budget, so the load on the shared cores moves it by more than the extracted capacitors do. In a `signoff run` outside CI with more runs in parallel it took 449 to 459 s. DRC of both arrays takes 6 to 9 s, LVS 1 s and extraction 1 s, and `signoff extract` of one array 1.5 s.
 
 | bench | one run | budget |
 |---|---|---|
-| adc_dc | 268 to 279 s | 5 min |
-| adc_power | 226 s | 8 min |
-| model_codes | 277 to 299 s | 6 min |
-| comp_offset | 5 to 7 s a sample | 10 s |
-| comp_decision | 3 to 4 s | 10 s |
-| cdac_linearity | 0 to 2 s a sample | 10 s |
-| sampler_tracking | 4 to 5 s | 10 s |
+| adc_dc | 303 to 326 s (286 s alone) | 5 min |
+| adc_power | 252 s | 8 min |
+| model_codes | 265 to 276 s | 6 min |
+| comp_offset | 5 to 9 s a sample | 10 s |
+| comp_decision | 3 s | 10 s |
+| cdac_linearity | 0 to 3 s a sample | 10 s |
+| sampler_tracking | 4 s | 10 s |
 | bias_start | 2 s | 10 s |
-| model_sndr | 6 to 13 s a sample | 30 s |
+| model_sndr | 6 to 14 s a sample | 30 s |
 
 ## 3. Drawn array
 
