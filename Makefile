@@ -54,12 +54,14 @@ convert: build
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner typical
 
 # Every configuration runs even when an earlier one fails.
+RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
 test: build
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(RUN_CONFIGS)
 
 signoff: build
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(RUN_CONFIGS)
 
 # the project keeps an equal copy of the locked limits
 lock:

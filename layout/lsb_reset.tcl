@@ -33,8 +33,8 @@ proc square {layer x y half} {
 # Switch from the kit's generator
 # -----------------------------------------------------------------------------
 
-# W = 0.3 um, L = 0.13 um as in the sampler: it only has to empty the lsb node
-# in the sampling window, and its drain counts in Cp. No guard ring, so that
+# W = 0.3 um, L = 0.13 um as in spice/lsb_reset.spice: it only has to empty
+# the lsb node in the sampling window, and its drain counts in Cp. No guard ring, so that
 # drain, gate and source leave on Metal1 without crossing one.
 load ${cell}_nmos -silent
 box values 0 0 0 0
@@ -58,10 +58,10 @@ snap internal
 # Drain pad to the right of the device centre, source pad to its left. The
 # generator's gate contacts sit 0.16 um from the pads, under M1.b, so the gate
 # is drawn out here instead.
+# Every route below takes the device's centre line as y = 0.
 set dev_x -2.0
-set dev_y  0.0
 box values 0 0 0 0
-getcell ${cell}_nmos child 0 0 parent ${dev_x}um ${dev_y}um
+getcell ${cell}_nmos child 0 0 parent ${dev_x}um 0um
 
 # -----------------------------------------------------------------------------
 # lsb: TopMetal2 landing down to Metal1, then to the drain
@@ -84,7 +84,8 @@ rect metal1 [expr {$dev_x + 0.105}] -0.105 0 0.105
 # Source to a substrate tie, gate to its pin
 # -----------------------------------------------------------------------------
 
-# The tie sits 1.2 um left of the source, well inside LU.b's 20 um.
+# The tie sits 1.4 um left of the device's centre, 1.15 um from the source
+# pad, well inside LU.b's 20 um.
 set tie_x [expr {$dev_x - 1.4}]
 rect metal1 $tie_x -0.105 [expr {$dev_x - 0.105}] 0.105
 rect psubdiff [expr {$tie_x - 0.3}] -0.3 [expr {$tie_x + 0.3}] 0.3

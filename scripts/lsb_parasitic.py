@@ -213,11 +213,11 @@ def report(extracted, reset, parameters):
     couplings, mims = read_extracted(extracted)
     kit = kit_nmos_parameters(parameters)
     (wire, wire_where), (device, device_where) = read_reset(reset)
+    drain = drain_capacitance(device, kit)
     unit_mim = cmim(UNIT_SIDE, UNIT_SIDE)
     widths = []
     for side in SIDES:
         classes, others, unit_fringe = classify(couplings, mims, side)
-        drain = drain_capacitance(device, kit)
 
         # C_LT is every capacitance on the node but the bridge's. Bits 0 to 3
         # switch S15 of it, and D straight onto the top plate. They span

@@ -150,7 +150,7 @@ The table below gives the time of one run of each bench, read from the file time
 
 Both sides of the array are drawn by layout/cdac.tcl in one 15 x 15 matrix at a 10.6 um pitch, with the N side the point image of the P side about the centre. The 10.6 um pitch leaves 5 um between the generator's TopMetal1 patches, room for a 1.64 um strap with its spacing on each side, so no metal of another net lies over any MIM. The LSB segments and their bridges sit at the centre, each bridge with its terminator, the top-plate via site and two grounded dummies around it. MSB sites take their bits by a ruler sequence in order of distance from the centre, so every bit spreads over all radii. A full ring of dummies closes the matrix. Bottom plates run on Metal4 tracks beneath their own columns to a Metal3 bus strip beyond the ring. The lsb node is a comb of minimum-width TopMetal1 straps, ringed by a vss shield, and climbs to TopMetal2 to leave the cell along a gap. `make layout` writes build/gds/cdac.gds and build/gds/cdac_unit_bridge.gds, and no GDS is committed.
 
-The lsb reset (layout/lsb_reset.tcl, build/gds/lsb_reset.gds) is the cell that meets each lsb pin. Its origin is a 2 um TopMetal2 landing on the end of the array's lsb lead, with a via stack down to Metal1 and the 0.3 um NMOS 2 um beside it, a substrate tie 1.4 um from its source and the gate drawn out on poly to its own contact, clear of the drain. The converter places one at each lsb pin on the sampler's reset_n, so the route from the array to the switch is extracted rather than estimated.
+The lsb reset (layout/lsb_reset.tcl, build/gds/lsb_reset.gds) is the cell that meets each lsb pin. Its origin is a 2 um TopMetal2 landing on the end of the array's lsb lead, with a via stack down to Metal1 and the 0.3 um NMOS 2 um beside it, a substrate tie 1.15 um from its source pad and the gate drawn out on poly to its own contact, clear of the drain. The converter places one at each lsb pin on the sampler's reset_n, so the route from the array to the switch is extracted rather than estimated.
 
 ## 4. Use
 
