@@ -56,9 +56,9 @@ The table below gives every row of signoff/cuyo.toml. The figures come from the 
 | bias settling after a 1 us supply ramp (project row) | 2000 ns | 945 ns | slow_cold | schematic, bias_start |
 | register bench, reset test, flow and slack | 0 | not built yet | | pending |
 
-The comparator's 1 LSB decision takes 1.42 to 2.41 ns. The SNDR figure is the model's. It applies the measured bit weights of each seed, kT/C at the corner's temperature and capacitance, the comparator noise and the measured TG time constant against input. The extracted array's weights cost about 0.6 dB of the typical stretch row against the schematic array of the first cut (59.86 dB), which signoff/pending lists with the boundary DNL stretch row.
+The comparator's 1 LSB decision takes 1.42 to 2.41 ns in comp_decision of the same CI run. The SNDR figure is the model's. It applies the measured bit weights of each seed, kT/C at the corner's temperature and capacitance, the comparator noise and the measured TG time constant against input. The extracted array's weights cost about 0.6 dB of the typical stretch row against the schematic array of the first cut (59.86 dB), which signoff/pending lists with the boundary DNL stretch row.
 
-The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The preamp's output noise from 1 kHz to 100 GHz is divided by its gain. The StrongARM input pair is held at its mid-integration operating point, with its drains held by sources and the cross-coupled pair off, and its drain noise is integrated up to 1/(2 t_int). t_int is timed from a transient of the latch. The latch noise is referred to the preamp input through the pair's transconductance and the preamp gain, and the two parts are added in rms. The table below gives the estimate from `signoff sim signoff/cuyo.toml comp_noise` at each corner.
+The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The preamp's output noise from 1 kHz to 100 GHz is divided by its gain. The StrongARM input pair is held at its mid-integration operating point, with its drains held by sources and the cross-coupled pair off, and its drain noise is integrated up to 1/(2 t_int). t_int is timed from a transient of the latch. The latch noise is referred to the preamp input through the pair's transconductance and the preamp gain, and the two parts are added in rms. The table below gives the estimate from `signoff sim signoff/cuyo.toml comp_noise` at each corner on the tree of commit efc0679 (CI does not run comp_noise, because no row uses it).
 
 | corner | preamp gain | t_int | preamp noise | latch noise at the preamp input | total |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The comparator noise is an estimate from .noise, because ngspice has no periodic
 | slow_cold | 6.18 | 0.68 ns | 104 uV | 43 uV | 113 uV |
 | fast_hot | 4.79 | 0.32 ns | 153 uV | 87 uV | 177 uV |
 
-No stability row applies, because no amplifier has a feedback loop. The preamp is an open-loop PMOS pair with rppd loads and no common-mode feedback. No start-up row applies either, because the bias is an rppd resistor into a diode-connected NMOS with mirrors, which has one operating point. The bias_start bench ramps the supply from zero in 1 us and prints every bias current once settled. The table below gives its figures from `signoff sim signoff/cuyo.toml bias_start` at each corner.
+No stability row applies, because no amplifier has a feedback loop. The preamp is an open-loop PMOS pair with rppd loads and no common-mode feedback. No start-up row applies either, because the bias is an rppd resistor into a diode-connected NMOS with mirrors, which has one operating point. The bias_start bench ramps the supply from zero in 1 us and prints every bias current once settled. The table below gives its figures from bias_start at each corner in the clean-clone CI run of commit 72f5935.
 
 | corner | reference | mirror | preamp tail | vcm divider | vcm | settling to 1 % |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ No stability row applies, because no amplifier has a feedback loop. The preamp i
 
 ### 2.2 Drawn array
 
-The table below gives every row of signoff/cdac.toml from `signoff run signoff/cdac.toml` on the tree of commit b2d2662, run once outside CI, which ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no error on either array or on the lsb reset, LVS matches all three, and the extracted arrays hold capacitance only. The array's weight benches (benches/cdac_array_linearity.sp and cdac_unit_bridge_linearity.sp) hold only drawn cells: the extracted array and the two extracted lsb resets, with the bench's own sources. They leave out the top-plate loads, because a load on a top plate scales every weight of its side alike. The converter's cdac_linearity, which holds the sampler, preamp and bias beside the array, read 0.0022 LSB of sawtooth at typical against 0.0023 LSB here.
+The table below gives every row of signoff/cdac.toml from `signoff run signoff/cdac.toml` on the tree of commit b2d2662, run once outside CI, which ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no error on either array or on the lsb reset, LVS matches all three, and the extracted arrays hold capacitance only. The array's weight benches (benches/cdac_array_linearity.sp and cdac_unit_bridge_linearity.sp) hold only drawn cells: the extracted array and the two extracted lsb resets, with the bench's own sources. They leave out the top-plate loads, because a load on a top plate scales every weight of its side alike. The converter's cdac_linearity, which holds the sampler, preamp and bias beside the array, read 0.0022 LSB of sawtooth against 0.0023 LSB here (`signoff sim` of both configurations at typical with nominal matching, tree of commit b2d2662).
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|
