@@ -45,6 +45,8 @@ build/gds/lsb_reset.gds: layout/lsb_reset.tcl
 	test -s $@ || { cat $(@D)/lsb_reset.log; exit 1; }
 
 include rtl/rtl.mk
+include flow/flow.mk
+include model/model.mk
 
 # -----------------------------------------------------------------------------
 # Runs
