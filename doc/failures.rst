@@ -150,3 +150,17 @@ the same trap is not walked into twice.
    reset came without its route and with no drain area. The reset cells now
    sit beside the sampler at the top level, on its reset_n port, and both
    benches read 0.0022 to 0.0023 LSB.
+
+4. Logic
+========
+
+4.1 Reset during the trials turned the TGs on under the drivers
+   The register forced sample high as soon as rst_n fell, while conv was
+   cleared only at the next rising edge. A reset asserted in cycle 9 of a
+   conversion held the input TGs on with the MSB drivers enabled for most
+   of a cycle, and the register bench counted one overlap of sample and
+   conv. conv is now cut by rst_n directly, and sample reaches the TGs only
+   through its negative-edge flop, so the TGs close at the next falling
+   edge. For a reset driven from the rising edge, that is half a cycle
+   after the drivers are released.
+

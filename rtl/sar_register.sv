@@ -25,6 +25,7 @@ module sar_register (
     logic       converted;
     logic       sample_held;
     logic       top_held;
+    logic       conv_held;
 
     assign next_cycle = cycle + 4'd1;
 
@@ -41,11 +42,11 @@ module sar_register (
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            top_held <= 1'b1;
-            conv     <= 1'b0;
+            top_held  <= 1'b1;
+            conv_held <= 1'b0;
         end else begin
-            top_held <= next_cycle <= 4'd3;
-            conv     <= next_cycle >= 4'd5 && next_cycle <= 4'd14;
+            top_held  <= next_cycle <= 4'd3;
+            conv_held <= next_cycle >= 4'd5 && next_cycle <= 4'd14;
         end
     end
 
@@ -53,11 +54,13 @@ module sar_register (
     always_ff @(negedge clk)
         sample_held <= sample_top;
 
-    // Both are forced high from the start of reset, before any edge has
-    // loaded their flops, so the array tracks the input and the top plates
-    // sit on vcm through reset.
+    // A reset in the middle of the trials must not turn the TGs on while the
+    // MSB drivers are enabled. The drivers are cut as soon as rst_n falls, the
+    // top plates go to vcm at once, and the TGs close at the next falling
+    // edge through sample_held, so the array tracks the input through reset.
+    assign conv       = conv_held && rst_n;
     assign sample_top = top_held || !rst_n;
-    assign sample     = sample_held || !rst_n;
+    assign sample     = sample_held;
 
     // ------------------------------------------------------------------------
     // Trial and result bits
