@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build cdac layout convert test signoff lock clean crossings
+.PHONY: all setup build cdac layout convert test signoff lock clean crossings power-blocks
 
 all: build
 
@@ -71,6 +71,28 @@ lock:
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Power by block
+# -----------------------------------------------------------------------------
+
+POWER_CORNERS := typical slow_cold fast_hot
+POWER_OUT     := build/power_blocks
+
+power-blocks: setup cells build/cuyo_split_blocks.spice
+	rm -rf $(POWER_OUT)
+	$(MAKE) -j3 $(POWER_CORNERS:%=$(POWER_OUT)/%.log)
+	grep -h "^adc_power_blocks" $(POWER_CORNERS:%=$(POWER_OUT)/%.log)
+
+build/cuyo_split_blocks.spice: spice/cuyo_split.spice scripts/block_supplies.py
+	$(PYTHON) scripts/block_supplies.py $< $@
+
+# sim exits 1 when a run fails, which stops make here
+$(POWER_OUT)/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim characterization/power.toml adc_power_blocks --corner $* -j 1 \
+	    --out $(POWER_OUT)/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
 
 # -----------------------------------------------------------------------------
 # Corner crossings
