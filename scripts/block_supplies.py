@@ -38,8 +38,9 @@ def split(text):
     lines = [header]
     for statement in statements:
         name = statement[0][0][1:].lower()
-        for tokens in statement:
-            for position, token in enumerate(tokens[1:], start=1):
+        for line_number, tokens in enumerate(statement):
+            first = 1 if line_number == 0 else 0
+            for position, token in enumerate(tokens[first:], start=first):
                 if token.lower() in SUPPLIES:
                     sensed.setdefault(token.lower(), []).append(name)
                     tokens[position] = f"{token.lower()}_{name}"
