@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from conftest import plates_with
-from cuyo.converter import SarModel, ktc_noise, sine_codes, sndr_db
+from cuyo.converter import (TERMS, SarModel, ideal_plates, ktc_noise, noise_power,
+                             noise_shares, sine_codes, sndr_db)
 from cuyo.transfer import ideal_code
 
 EIGHT_INPUTS = -0.85 + np.arange(8) * 1.7 / 7
@@ -68,3 +69,101 @@ def test_ktc_noise_of_both_sides():
     # 3.5 pF a side at 85 C: sqrt(2 kT / C) = 53 uV
     assert ktc_noise(3.5e-12, 358.15) == pytest.approx(53.2e-6, rel=0.01)
 
+
+
+# -----------------------------------------------------------------------------
+# Top-plate reset memory
+# -----------------------------------------------------------------------------
+
+STEPS = np.array([-0.6, 0.2, 0.25, -0.4, 0.7, 0.0])
+
+
+def held_values(model, differential, previous=None):
+    return model.sample(0.45 + differential / 2, 0.45 - differential / 2, previous=previous)
+
+
+def test_zero_memory_leaves_codes_unchanged():
+    inputs = (np.arange(-512, 512, 7) + 0.5) * LSB
+    plain = SarModel(plates_with())
+    still = SarModel(plates_with(), memory_alpha=0.0)
+    assert np.array_equal(convert(still, inputs), convert(plain, inputs))
+    assert np.array_equal(convert(still, inputs), ideal_code(inputs))
+
+
+@pytest.mark.parametrize("alpha", [-2e-3, 5e-4])
+def test_memory_moves_held_value_by_alpha_times_step(alpha):
+    plates = plates_with()
+    plain = SarModel(plates)
+    remembering = SarModel(plates, memory_alpha=alpha)
+    gain = (plain.gain_p + plain.gain_n) / 2
+    moved = held_values(remembering, STEPS, previous=0.1) - held_values(plain, STEPS)
+    before = np.concatenate(([0.1], STEPS[:-1]))
+    assert moved == pytest.approx(alpha * gain * (STEPS - before), abs=1e-15)
+
+
+def test_memory_wraps_a_record_without_previous_input():
+    plates = plates_with()
+    moved = (held_values(SarModel(plates, memory_alpha=1e-3), STEPS)
+             - held_values(SarModel(plates), STEPS))
+    gain = sum(plates[f"bp{name}"] for name in ["9", "8", "7", "6", "5", "4", "e"])
+    assert moved[0] == pytest.approx(1e-3 * gain * (STEPS[0] - STEPS[-1]), abs=1e-15)
+
+
+def test_negative_memory_pulls_code_toward_previous_input():
+    # alpha of -0.01 on a 1.4 V step moves the held input by 7.96 LSB
+    model = SarModel(plates_with(), memory_alpha=-0.01)
+    inputs = np.array([-0.7, 0.7 + 0.5 * LSB])
+    codes = convert(model, inputs)
+    assert codes[1] == ideal_code(0.7 + 0.5 * LSB) - 8
+
+
+# -----------------------------------------------------------------------------
+# Share of each term
+# -----------------------------------------------------------------------------
+
+SHARE_CYCLES = 25857
+SHARE_POINTS = 1 << 18
+
+
+def test_ideal_model_has_only_quantization():
+    shares = noise_shares(SarModel(plates_with()), SHARE_CYCLES, SHARE_POINTS, LSB, 1)
+    assert shares["quantization"] == pytest.approx(LSB / np.sqrt(12), rel=0.01)
+    assert all(shares[term] == 0 for term in TERMS)
+    assert shares["total"] == shares["quantization"]
+
+
+def test_noise_shares_recover_their_inputs():
+    plates = plates_with()
+    gain = SarModel(plates).gain_p
+    model = SarModel(plates, ktc_noise_v=100e-6, comparator_noise_v=gain * 200e-6)
+    shares = noise_shares(model, SHARE_CYCLES, SHARE_POINTS, LSB, 1)
+    assert shares["ktc"] == pytest.approx(100e-6, rel=0.1)
+    assert shares["comparator"] == pytest.approx(200e-6, rel=0.05)
+    assert shares["mismatch"] == shares["tracking"] == shares["memory"] == 0
+    expected = np.sqrt(shares["quantization"] ** 2 + 100e-6 ** 2 + 200e-6 ** 2)
+    assert shares["total"] == pytest.approx(expected, rel=0.02)
+
+
+def test_mismatch_share_comes_from_measured_weights():
+    model = SarModel(plates_with(bit_scale={5: 1.02}))
+    shares = noise_shares(model, SHARE_CYCLES, SHARE_POINTS, LSB, 1)
+    assert shares["mismatch"] > 50e-6
+    assert shares["ktc"] == shares["comparator"] == 0
+
+
+def test_only_refuses_unknown_term():
+    with pytest.raises(ValueError, match="offset"):
+        SarModel(plates_with()).only(("offset",))
+
+
+def test_ideal_plates_give_ideal_codes_at_any_gain():
+    inputs = (np.arange(-512, 512) + 0.5) * LSB
+    model = SarModel(ideal_plates(0.76, 0.76))
+    assert np.array_equal(convert(model, inputs), ideal_code(inputs))
+
+
+def test_noise_power_of_a_known_tone_and_offset():
+    points = 4096
+    phase = 2 * np.pi * 101 * np.arange(points) / points
+    record = 3.0 + 100 * np.sin(phase) + 0.5 * np.cos(2 * np.pi * 7 * np.arange(points) / points)
+    assert noise_power(record, 101) == pytest.approx(0.125, rel=1e-9)

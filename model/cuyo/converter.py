@@ -6,8 +6,9 @@ import numpy as np
 
 from .transfer import BITS, CODES
 
-BOLTZMANN = 1.380649e-23
-MSB_PLATES = [f"{i}" for i in range(9, 3, -1)] + ["e"]
+BOLTZMANN   = 1.380649e-23
+MSB_PLATES  = [f"{i}" for i in range(9, 3, -1)] + ["e"]
+TERMS       = ("ktc", "comparator", "mismatch", "tracking", "memory")
 
 
 # -----------------------------------------------------------------------------
@@ -24,16 +25,34 @@ class SarModel:
     """
 
     def __init__(self, plates, vref=0.9, offset_v=0.0, comparator_noise_v=0.0,
-                 ktc_noise_v=0.0, tau_table=None):
+                 ktc_noise_v=0.0, tau_table=None, memory_alpha=0.0):
+        self.plates = dict(plates)
         self.vref = vref
         self.offset = offset_v
         self.comparator_noise = comparator_noise_v
         self.ktc_noise = ktc_noise_v
         self.tau_table = tau_table
+        self.memory_alpha = memory_alpha
         self.gain_p = sum(plates[f"bp{name}"] for name in MSB_PLATES)
         self.gain_n = sum(plates[f"bn{name}"] for name in MSB_PLATES)
         self.weights = np.array([plates[f"bp{i}"] + plates[f"bn{i}"] for i in range(BITS)])
         self.zero = sum(plates[f"bn{i}"] for i in range(BITS)) + plates["bnt"]
+
+    def only(self, terms):
+        """The same converter with only the named terms on.
+
+        Without "mismatch" the plates are ideal binary ones at the measured
+        sampled gains, so that the transfer is exactly the ideal one.
+        """
+        unknown = set(terms) - set(TERMS)
+        if unknown:
+            raise ValueError(f"unknown model terms: {', '.join(sorted(unknown))}")
+        plates = self.plates if "mismatch" in terms else ideal_plates(self.gain_p, self.gain_n)
+        return SarModel(plates, vref=self.vref,
+                        comparator_noise_v=self.comparator_noise if "comparator" in terms else 0.0,
+                        ktc_noise_v=self.ktc_noise if "ktc" in terms else 0.0,
+                        tau_table=self.tau_table if "tracking" in terms else None,
+                        memory_alpha=self.memory_alpha if "memory" in terms else 0.0)
 
     # -------------------------------------------------------------------------
     # Sampling: tracking error e = -tau(v) dv/dt, kT/C referred to the input
@@ -45,9 +64,24 @@ class SarModel:
         levels, taus = self.tau_table
         return np.interp(volts, levels, taus)
 
-    def sample(self, vinp, vinn, slope_p=0.0, slope_n=0.0, rng=None):
-        vinp = np.asarray(vinp, dtype=float) - self.tau(vinp) * slope_p
-        vinn = np.asarray(vinn, dtype=float) - self.tau(vinn) * slope_n
+    def memory(self, differential, previous=None):
+        """Top-plate reset memory e[n] = alpha (x[n] - x[n-1]), input-referred.
+
+        The inputs are one sample sequence in time order, and previous is the
+        input before the first. Without it the record is taken as periodic, as
+        a coherent one is.
+        """
+        differential = np.atleast_1d(np.asarray(differential, dtype=float))
+        first = differential[-1] if previous is None else previous
+        before = np.concatenate(([first], differential[:-1]))
+        return self.memory_alpha * (differential - before)
+
+    def sample(self, vinp, vinn, slope_p=0.0, slope_n=0.0, rng=None, previous=None):
+        vinp = np.asarray(vinp, dtype=float)
+        vinn = np.asarray(vinn, dtype=float)
+        error = self.memory(vinp - vinn, previous) if self.memory_alpha else 0.0
+        vinp = vinp - self.tau(vinp) * slope_p + error / 2
+        vinn = vinn - self.tau(vinn) * slope_n - error / 2
         held = self.gain_p * vinp - self.gain_n * vinn
         if rng is not None and self.ktc_noise > 0:
             held = held + rng.normal(0.0, self.ktc_noise, held.shape) * (self.gain_p + self.gain_n) / 2
@@ -57,8 +91,8 @@ class SarModel:
     # Successive approximation
     # -------------------------------------------------------------------------
 
-    def convert(self, vinp, vinn, slope_p=0.0, slope_n=0.0, rng=None):
-        held = np.atleast_1d(self.sample(vinp, vinn, slope_p, slope_n, rng))
+    def convert(self, vinp, vinn, slope_p=0.0, slope_n=0.0, rng=None, previous=None):
+        held = np.atleast_1d(self.sample(vinp, vinn, slope_p, slope_n, rng, previous))
         codes = np.zeros(held.shape, dtype=int)
         for bit in range(BITS - 1, -1, -1):
             trial = codes | (1 << bit)
@@ -69,6 +103,25 @@ class SarModel:
                 decision = held + rng.normal(0.0, self.comparator_noise, held.shape)
             codes = np.where(decision > level, trial, codes)
         return codes
+
+
+def sampled_gain(plates):
+    """Mean gain of the sampled plates of both sides onto their top plates."""
+    return sum(plates[f"bp{name}"] + plates[f"bn{name}"] for name in MSB_PLATES) / 2
+
+
+def ideal_plates(gain_p, gain_n):
+    """Binary plate transfers of the 6+4 array whose sampled plates sum to the gains."""
+    plates = {}
+    for side, gain in (("p", gain_p), ("n", gain_n)):
+        unit = gain / 64
+        for bit in range(4, 10):
+            plates[f"b{side}{bit}"] = unit * 2 ** (bit - 4)
+        for bit in range(4):
+            plates[f"b{side}{bit}"] = unit * 2 ** bit / 16
+        plates[f"b{side}e"] = unit
+        plates[f"b{side}t"] = unit / 16
+    return plates
 
 
 def ktc_noise(sampled_farad, kelvin):
@@ -100,3 +153,62 @@ def sndr_db(codes, cycles):
     if noise <= 0:
         raise ValueError("record has no noise or distortion, so SNDR is unbounded")
     return 10 * np.log10(signal / noise)
+
+
+def noise_power(codes, cycles):
+    """Mean-square noise and distortion of a coherent record, in LSB squared.
+
+    Every bin but DC and the signal's, with the one-sided bins counted twice
+    as Parseval's theorem needs.
+    """
+    codes = np.asarray(codes, dtype=float)
+    points = len(codes)
+    spectrum = np.abs(np.fft.rfft(codes)) ** 2
+    weights = np.full(spectrum.shape, 2.0)
+    weights[0] = 0.0
+    weights[cycles] = 0.0
+    if points % 2 == 0:
+        weights[-1] = 1.0
+    return float(weights @ spectrum) / points ** 2
+
+
+def sfdr_db(codes, cycles):
+    """Signal bin against the largest other bin but DC."""
+    spectrum = np.abs(np.fft.rfft(np.asarray(codes, dtype=float) - np.mean(codes))) ** 2
+    signal = spectrum[cycles]
+    spectrum[[0, cycles]] = 0.0
+    return 10 * np.log10(signal / spectrum.max())
+
+
+# -----------------------------------------------------------------------------
+# Share of each term in the noise and distortion
+# -----------------------------------------------------------------------------
+
+def signed_root(power):
+    return float(np.sign(power) * np.sqrt(abs(power)))
+
+
+def noise_shares(model, cycles, points, lsb_v, seed):
+    """Input-referred rms, in volts, of each term over ideal quantization.
+
+    Each term runs alone on ideal plates (mismatch brings the measured ones),
+    and its share is the rise of the record's noise power over that of ideal
+    quantization. A term below the record's resolution can then come out
+    negative, and it is kept with its sign. Every run draws from its own
+    stream of the seed. The total is the whole model's noise, quantization
+    included.
+    """
+    variants = {"quantization": model.only(())}
+    variants.update((term, model.only((term,))) for term in TERMS)
+    variants["total"] = model
+
+    powers = {}
+    for stream, (name, variant) in enumerate(variants.items()):
+        codes = sine_codes(variant, cycles, points, rng=np.random.default_rng([seed, stream]))
+        powers[name] = noise_power(codes, cycles) * lsb_v ** 2
+
+    quantization = powers["quantization"]
+    shares = {"quantization": float(np.sqrt(quantization))}
+    shares.update((term, signed_root(powers[term] - quantization)) for term in TERMS)
+    shares["total"] = float(np.sqrt(powers["total"]))
+    return shares

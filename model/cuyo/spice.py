@@ -2,6 +2,7 @@
 # spice.py    Project decks run inside a command bench
 # =============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -88,6 +89,9 @@ def printed_figure(log, name, where):
     if len(found) != 1:
         raise RecordError(f"{where}: '{name}' printed {len(found)} times")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise RecordError(f"{where}: '{name} = {found[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: '{name} = {found[0]}' is not a finite number")
+    return value

@@ -72,17 +72,44 @@ def endpoint_lsb(levels):
     return (levels[-1] - levels[0]) / (len(levels) - 1)
 
 
+def levels_inl(levels):
+    """INL in LSB of transition levels in code order, endpoint fit."""
+    levels = np.asarray(levels, dtype=float)
+    return (levels - levels[0]) / endpoint_lsb(levels) - np.arange(len(levels))
+
+
+def levels_dnl(levels):
+    """DNL in LSB of the codes between transition levels in code order."""
+    levels = np.asarray(levels, dtype=float)
+    return np.diff(levels) / endpoint_lsb(levels) - 1
+
+
 def inl(weights):
     """INL of codes 1..1023 in LSB, endpoint fit on the transitions."""
-    levels = transitions(weights)
-    lsb = endpoint_lsb(levels)
-    return (levels - levels[0]) / lsb - np.arange(len(levels))
+    return levels_inl(transitions(weights))
 
 
 def dnl(weights):
     """DNL of codes 1..1022 in LSB (width of each code less one LSB)."""
-    levels = transitions(weights)
-    return np.diff(levels) / endpoint_lsb(levels) - 1
+    return levels_dnl(transitions(weights))
+
+
+def histogram_levels(codes, points):
+    """Transition levels of codes 1..1023 from the codes of a sine record.
+
+    A sine spends a share of its phase below level T equal to
+    arccos(-T / A) / pi, so T = -A cos(pi H / N) with H the count of codes
+    below. The endpoint fit removes A and the sine's offset, so A is 1 here.
+    The sine must overdrive both ends, and the record must take every phase
+    once, as a coherent record with cycles coprime to its length does.
+    """
+    counts = np.bincount(np.asarray(codes), minlength=CODES)
+    if len(counts) != CODES or counts.sum() != points:
+        raise ValueError("codes fall outside the converter's range")
+    if counts[0] == 0 or counts[-1] == 0:
+        raise ValueError("the sine does not reach both end codes")
+    below = np.cumsum(counts)[:-1]
+    return -np.cos(np.pi * below / points)
 
 
 def largest_magnitude(values):

@@ -1,0 +1,180 @@
+Top-plate reset memory after the swing from the DAC state to the input
+* =============================================================================
+* top_memory.sp    Top-plate residue left by the previous code
+* =============================================================================
+
+* ---------------------------------------------------------------------------
+* Timing and codes
+* ---------------------------------------------------------------------------
+
+* Cycle 15 is cut to 4 ns, because only the drivers move in it. At
+* slow_cold the residue moved by 0.03 % against a whole cycle.
+.param tper      = 15.625n
+.param tedge     = 100p
+.param tlast     = 1n
+.param tfirst    = {tlast + 4n}
+.param tsample   = {tfirst + 4*tper}
+.param tread     = {tsample + tedge/2}
+.param tstop     = {tread + 500p}
+
+* The input sits at the centre of code_now. The step run starts from the DAC
+* state of code_step, and the flat run from that of code_now.
+.param code_now  = 654
+.param code_step = 370
+.param x_now     = {2*vref*(code_now + 0.5)/1024 - vref}
+.param x_step    = {2*vref*(code_step + 0.5)/1024 - vref}
+.func  bit(code, i) {floor(code/2**i) - 2*floor(code/2**(i+1))}
+
+.csparam step    = {x_now - x_step}
+.csparam tfirst  = {tfirst}
+.csparam tedge   = {tedge}
+.csparam tread   = {tread}
+.csparam tstop   = {tstop}
+.csparam flat9   = {vdd*bit(code_now, 9)}
+.csparam flat8   = {vdd*bit(code_now, 8)}
+.csparam flat7   = {vdd*bit(code_now, 7)}
+.csparam flat6   = {vdd*bit(code_now, 6)}
+.csparam flat5   = {vdd*bit(code_now, 5)}
+.csparam flat4   = {vdd*bit(code_now, 4)}
+.csparam flat3   = {vdd*bit(code_now, 3)}
+.csparam flat2   = {vdd*bit(code_now, 2)}
+.csparam flat1   = {vdd*bit(code_now, 1)}
+.csparam flat0   = {vdd*bit(code_now, 0)}
+
+.param b9 = {vdd*bit(code_step, 9)}
+.param b8 = {vdd*bit(code_step, 8)}
+.param b7 = {vdd*bit(code_step, 7)}
+.param b6 = {vdd*bit(code_step, 6)}
+.param b5 = {vdd*bit(code_step, 5)}
+.param b4 = {vdd*bit(code_step, 4)}
+.param b3 = {vdd*bit(code_step, 3)}
+.param b2 = {vdd*bit(code_step, 2)}
+.param b1 = {vdd*bit(code_step, 1)}
+.param b0 = {vdd*bit(code_step, 0)}
+
+* The residue is read as the difference of two runs. At slow_cold a reltol
+* of 1e-4 moved it by 0.1 % and took half again as long, and a step limit
+* of 100 ps moved it by 1 %.
+.option reltol=1e-3
+
+* ---------------------------------------------------------------------------
+* Supplies and inputs
+* ---------------------------------------------------------------------------
+
+vvdd     vdd       0          {vdd}
+vvref    vref_src  0          {vref}
+rref     vref_src  vref_wire  10
+lref     vref_wire vref       1n
+
+vinp_src inp_src   0          {0.45 + x_now/2}
+rinp     inp_src   vinp       500
+vinn_src inn_src   0          {0.45 - x_now/2}
+rinn     inn_src   vinn       500
+
+* ---------------------------------------------------------------------------
+* Register outputs from cycle 15 of the previous conversion
+* ---------------------------------------------------------------------------
+
+* The operating point holds the previous code on the drivers with the top
+* plates on vcm. sample_top opens before conv falls, so the top plates float
+* through cycle 15 as they do in the converter.
+vconv    conv_src  0  pwl(0 {vdd} {tlast} {vdd} {tlast + tedge} 0)
+rconv    conv_src  conv       50
+vtop     top_src   0  pwl(0 {vdd} 0.3n {vdd} {0.3n + tedge} 0
++                             {tfirst} 0 {tfirst + tedge} {vdd}
++                             {tsample} {vdd} {tsample + tedge} 0)
+rtop     top_src   sample_top 50
+vsample  smp_src   0  pwl(0 0 {tfirst + tper/2} 0 {tfirst + tper/2 + tedge} {vdd})
+rsample  smp_src   sample     50
+
+vb9      b9_src    0  pwl(0 {b9} {tfirst} {b9} {tfirst + tedge} 0)
+rb9      b9_src    b9         50
+vb8      b8_src    0  pwl(0 {b8} {tfirst} {b8} {tfirst + tedge} 0)
+rb8      b8_src    b8         50
+vb7      b7_src    0  pwl(0 {b7} {tfirst} {b7} {tfirst + tedge} 0)
+rb7      b7_src    b7         50
+vb6      b6_src    0  pwl(0 {b6} {tfirst} {b6} {tfirst + tedge} 0)
+rb6      b6_src    b6         50
+vb5      b5_src    0  pwl(0 {b5} {tfirst} {b5} {tfirst + tedge} 0)
+rb5      b5_src    b5         50
+vb4      b4_src    0  pwl(0 {b4} {tfirst} {b4} {tfirst + tedge} 0)
+rb4      b4_src    b4         50
+vb3      b3_src    0  pwl(0 {b3} {tfirst} {b3} {tfirst + tedge} 0)
+rb3      b3_src    b3         50
+vb2      b2_src    0  pwl(0 {b2} {tfirst} {b2} {tfirst + tedge} 0)
+rb2      b2_src    b2         50
+vb1      b1_src    0  pwl(0 {b1} {tfirst} {b1} {tfirst + tedge} 0)
+rb1      b1_src    b1         50
+vb0      b0_src    0  pwl(0 {b0} {tfirst} {b0} {tfirst + tedge} 0)
+rb0      b0_src    b0         50
+
+* ---------------------------------------------------------------------------
+* Blocks
+* ---------------------------------------------------------------------------
+
+xsampler vdd 0 vinp vinn vcm sample sample_top top_p top_n reset_n
++ bp9 bp8 bp7 bp6 bp5 bp4 bpe bn9 bn8 bn7 bn6 bn5 bn4 bne
++ sampler
+xrlp     lsb_p     reset_n    0         lsb_reset
+xrln     lsb_n     reset_n    0         lsb_reset
+
+xcdac 0 top_p top_n lsb_p lsb_n
++ bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt
++ bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt
++ cdac
+
+xdriver vdd 0 vref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 conv
++ bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt
++ bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt
++ cdac_driver
+
+xbias   vdd 0 vref vbp vcm bias
+xpreamp vdd 0 vbp top_n top_p outp outn preamp
+
+.save v(top_p) v(top_n)
+
+* ---------------------------------------------------------------------------
+* Step and flat runs, read at the sampling instant
+* ---------------------------------------------------------------------------
+
+* A failed measure keeps its old value, so each is preset out of range.
+.control
+let residue_step = 1
+let residue_flat = 1
+
+tran 100p $&tstop 0 500p
+let top = v(top_p) - v(top_n)
+let stepped = 1
+meas tran stepped find top at=$&tread
+let const.residue_step = stepped
+destroy all
+
+* Flat run from the present code
+let edge = tfirst + tedge
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let drive = flat$bit
+  alter vb$bit pwl = [ 0 $&drive $&tfirst $&drive $&edge 0 ]
+end
+tran 100p $&tstop 0 500p
+let top = v(top_p) - v(top_n)
+let flat = 1
+meas tran flat find top at=$&tread
+let const.residue_flat = flat
+destroy all
+
+setplot const
+if abs(residue_step) lt 0.1 and abs(residue_flat) lt 0.1
+  let residue_uv = (residue_step - residue_flat) * 1e6
+  let step_uv = residue_step * 1e6
+  let flat_uv = residue_flat * 1e6
+  echo "memory_step_v = $&step"
+  echo "memory_residue_uv = $&residue_uv"
+  echo "top_residue_step_uv = $&step_uv"
+  echo "top_residue_flat_uv = $&flat_uv"
+else
+  echo "error: top_memory: the residue at the sampling instant was not measured"
+  quit 1
+end
+.endc
+
+.end

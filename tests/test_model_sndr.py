@@ -1,0 +1,102 @@
+# =============================================================================
+# test_model_sndr.py    Model bench on canned block records
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import plates_with, write_plates
+from cuyo import model_sndr
+from cuyo.records import RecordError
+
+TAU_ROWS = "".join(f"{0.05 + k * 0.8 / 6:.6f} {0.03 + 0.01 * k:.4f}\n" for k in range(7))
+NOISE_LOG = "preamp_gain = 5.4\nnoise_uv = 150.0\n"
+MEMORY_LOG = ("memory_step_v = 0.499219\nmemory_residue_uv = 153.3\n"
+              "top_residue_step_uv = 159.8\ntop_residue_flat_uv = 6.4\n")
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """A run folder whose benches return canned records instead of ngspice."""
+    logs = {"benches/comp_noise.sp": NOISE_LOG, "benches/top_memory.sp": MEMORY_LOG}
+
+    def run_bench(deck, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        if deck == "benches/cdac_linearity.sp":
+            write_plates(folder / "weights.txt", plates_with())
+        if deck == "benches/sampler_tracking.sp":
+            (folder / "tau.txt").write_text(TAU_ROWS)
+        return logs.get(deck, "")
+
+    monkeypatch.setattr(model_sndr, "run_bench", run_bench)
+    for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_VREF", "0.9"), ("SIGNOFF_CAP", "typ"), ("SIGNOFF_SEED", "")]:
+        monkeypatch.setenv(name, value)
+    return logs
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+# -----------------------------------------------------------------------------
+# Memory coefficient
+# -----------------------------------------------------------------------------
+
+def test_alpha_takes_the_residue_against_the_step():
+    # a positive residue on top_p - top_n lowers the held value
+    assert model_sndr.memory_alpha(150.0, 0.5, 0.75) == pytest.approx(-150e-6 / 0.375)
+    assert model_sndr.memory_alpha(-150.0, 0.5, 0.75) > 0
+
+
+@pytest.mark.parametrize("step, gain", [(0.0, 0.75), (float("nan"), 0.75), (0.5, 0.0)])
+def test_alpha_refuses_degenerate_bench(step, gain):
+    with pytest.raises(RecordError):
+        model_sndr.memory_alpha(150.0, step, gain)
+
+
+@pytest.mark.parametrize("log, words", [
+    ("memory_step_v = 0.5\n", "memory_residue_uv' printed 0 times"),
+    ("top_memory: the residue at the sampling instant was not measured\n", "printed 0 times"),
+    ("memory_step_v = 0.5\nmemory_residue_uv = ***\n", "is not a number"),
+    ("memory_step_v = 0.5\nmemory_residue_uv = nan\n", "not a finite number"),
+    ("memory_residue_uv = 12.0\n", "memory_step_v' printed 0 times"),
+])
+def test_bad_memory_record_fails(log, words):
+    with pytest.raises(RecordError, match=words):
+        model_sndr.read_memory(log, "top_memory/run.log")
+
+
+# -----------------------------------------------------------------------------
+# Whole command
+# -----------------------------------------------------------------------------
+
+def test_model_sndr_prints_alpha_shares_and_sndr(signoff_run, capsys):
+    assert model_sndr.main() == 0
+    found = figures(capsys.readouterr().out)
+    gain = 64 / 65
+    assert float(found["memory_alpha"]) == pytest.approx(-153.3e-6 / (gain * 0.499219), rel=1e-3)
+    for name in ["quantization", "ktc", "comparator", "mismatch", "tracking", "memory", "total"]:
+        assert f"noise_{name}_uv" in found
+    assert float(found["noise_mismatch_uv"]) == 0
+    assert float(found["noise_comparator_uv"]) == pytest.approx(150 / gain, rel=0.05)
+    assert 57 < float(found["sndr_db"]) < 61
+
+
+def test_small_memory_barely_moves_single_tone_sndr(signoff_run, capsys):
+    assert model_sndr.main() == 0
+    with_memory = figures(capsys.readouterr().out)["sndr_db"]
+    signoff_run["benches/top_memory.sp"] = MEMORY_LOG.replace("153.3", "0")
+    assert model_sndr.main() == 0
+    without = figures(capsys.readouterr().out)["sndr_db"]
+    # a small linear memory moves a single tone's SNDR by re-rounding alone
+    assert abs(float(with_memory) - float(without)) < 0.2
+
+
+@pytest.mark.parametrize("log", ["memory_step_v = 0.5\n", "memory_step_v = 0.5\nmemory_residue_uv = x\n"])
+def test_model_sndr_fails_without_residue(signoff_run, capsys, log):
+    signoff_run["benches/top_memory.sp"] = log
+    assert model_sndr.main() == 1
+    captured = capsys.readouterr()
+    assert "memory_residue_uv" in captured.err
+    assert "sndr_db" not in captured.out
