@@ -155,12 +155,15 @@ the same trap is not walked into twice.
 ========
 
 4.1 Reset during the trials turned the TGs on under the drivers
-   The register forced sample high as soon as rst_n fell, while conv was
-   cleared only at the next rising edge. A reset asserted in cycle 9 of a
-   conversion held the input TGs on with the MSB drivers enabled for most
-   of a cycle, and the register bench counted one overlap of sample and
-   conv. conv is now cut by rst_n directly, and sample reaches the TGs only
-   through its negative-edge flop, so the TGs close at the next falling
-   edge. For a reset driven from the rising edge, that is half a cycle
-   after the drivers are released.
-
+   The register forced sample and sample_top high as soon as rst_n fell,
+   while conv was cleared only at the next rising edge. A reset asserted in
+   cycle 9 of a conversion held the input TGs on with the MSB drivers
+   enabled for most of a cycle, and the register bench counted one overlap
+   of sample and conv. Cutting conv with rst_n as well still left a reset
+   that falls just before a falling edge, or a short pulse that spans one,
+   able to turn the TGs on within a driver's release time or to re-enable
+   the drivers under them. Reset now reaches the windows only through their
+   flops, so the drivers are released at the first rising edge in reset and
+   the TGs close at the falling edge after it. The bench asserts resets 1 ns
+   after a rising edge and 0.5 ns before a falling edge, and drives a pulse
+   across a falling edge that the register must ignore.

@@ -25,7 +25,6 @@ module sar_register (
     logic       converted;
     logic       sample_held;
     logic       top_held;
-    logic       conv_held;
 
     assign next_cycle = cycle + 4'd1;
 
@@ -42,11 +41,11 @@ module sar_register (
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            top_held  <= 1'b1;
-            conv_held <= 1'b0;
+            top_held <= 1'b1;
+            conv     <= 1'b0;
         end else begin
-            top_held  <= next_cycle <= 4'd3;
-            conv_held <= next_cycle >= 4'd5 && next_cycle <= 4'd14;
+            top_held <= next_cycle <= 4'd3;
+            conv     <= next_cycle >= 4'd5 && next_cycle <= 4'd14;
         end
     end
 
@@ -54,12 +53,11 @@ module sar_register (
     always_ff @(negedge clk)
         sample_held <= sample_top;
 
-    // A reset in the middle of the trials must not turn the TGs on while the
-    // MSB drivers are enabled. The drivers are cut as soon as rst_n falls, the
-    // top plates go to vcm at once, and the TGs close at the next falling
-    // edge through sample_held, so the array tracks the input through reset.
-    assign conv       = conv_held && rst_n;
-    assign sample_top = top_held || !rst_n;
+    // Reset reaches the windows only through their flops. The drivers are
+    // then released at the first rising edge in reset and the TGs close at
+    // the falling edge after it, wherever rst_n moves within the cycle, and a
+    // pulse that spans no rising edge changes nothing.
+    assign sample_top = top_held;
     assign sample     = sample_held;
 
     // ------------------------------------------------------------------------

@@ -22,11 +22,20 @@ module sar_register_tb;
     localparam int  RANDOM_SEED  = 7919;
     localparam int  NOISE_SEED   = 104729;
 
+    // Three resets in the random set, each in cycle 9: one driven 1 ns after
+    // the rising edge, one 0.5 ns before the falling edge, and a pulse from
+    // 5 to 10 ns that spans the falling edge and no rising edge, which the
+    // register must ignore.
     localparam int  RESET_AT     = EXHAUSTIVE + RANDOM_COUNT / 2;
+    localparam int  LATE_AT      = EXHAUSTIVE + 3 * RANDOM_COUNT / 4;
+    localparam int  PULSE_AT     = EXHAUSTIVE + RANDOM_COUNT / 4;
+    localparam real LATE_DELAY   = HALF - 0.5;
+    localparam real PULSE_START  = 5.0;
+    localparam real PULSE_END    = 10.0;
     localparam int  RESET_CYCLE  = 9;
     localparam int  RESET_CYCLES = 3;
 
-    localparam int  CYCLE_LIMIT  = 16 * (TOTAL + 4) + 4 * RESET_CYCLES;
+    localparam int  CYCLE_LIMIT  = 16 * (TOTAL + 8) + 8 * RESET_CYCLES;
     localparam int  MAX_PRINTED  = 20;
 
     // ------------------------------------------------------------------------
@@ -151,6 +160,8 @@ module sar_register_tb;
     bit         valid_due    = 1'b0;
     bit         loaded       = 1'b0;
     bit         reset_done   = 1'b0;
+    bit         late_done    = 1'b0;
+    bit         pulse_done   = 1'b0;
     int         checked      = 0;
     int         reset_edges  = 0;
     int         last_valid   = -1;
@@ -195,13 +206,25 @@ module sar_register_tb;
         if (checked == TOTAL && valid_due)
             finish_bench();
 
-        // reset in the middle of the random set
+        // resets in the random set
         #(DRIVE_DELAY - SETTLE);
-        if (rst_n === 1'b1 && running && !reset_done
-                && converting == RESET_AT && cycle == RESET_CYCLE) begin
-            rst_n       = 1'b0;
-            reset_edges = 0;
-            reset_done  = 1'b1;
+        if (rst_n === 1'b1 && running && cycle == RESET_CYCLE) begin
+            if (converting == RESET_AT && !reset_done) begin
+                reset_done  = 1'b1;
+                rst_n       = 1'b0;
+                reset_edges = 0;
+            end else if (converting == LATE_AT && !late_done) begin
+                late_done   = 1'b1;
+                #(LATE_DELAY - DRIVE_DELAY);
+                rst_n       = 1'b0;
+                reset_edges = 0;
+            end else if (converting == PULSE_AT && !pulse_done) begin
+                pulse_done  = 1'b1;
+                #(PULSE_START - DRIVE_DELAY);
+                rst_n       = 1'b0;
+                #(PULSE_END - PULSE_START);
+                rst_n       = 1'b1;
+            end
         end else if (rst_n === 1'b0 && reset_edges >= RESET_CYCLES) begin
             rst_n = 1'b1;
         end
@@ -290,15 +313,10 @@ module sar_register_tb;
     // Edges and overlap
     // ------------------------------------------------------------------------
 
-    // Outputs may move only at a clock edge or when rst_n moves.
-    realtime last_reset_change = 0.0;
-
-    always @(rst_n)
-        last_reset_change = $realtime;
-
+    // Reset is synchronous, so outputs may move only at a clock edge.
     always @(bits or conv or sample or sample_top or data or valid) begin
         checks++;
-        if ($realtime != last_edge && $realtime != last_reset_change) begin
+        if ($realtime != last_edge) begin
             edge_fails++;
             fail("an output moved between clock edges");
         end
