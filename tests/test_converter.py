@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from conftest import plates_with
-from cuyo.converter import (TERMS, SarModel, ideal_plates, ktc_noise, noise_power,
-                             noise_shares, sine_codes, sndr_db)
+from cuyo.converter import (TERMS, SarModel, ideal_plates, input_ktc_noise, ktc_noise,
+                            noise_power, noise_shares, sine_codes, sndr_db)
 from cuyo.transfer import ideal_code
 
 EIGHT_INPUTS = -0.85 + np.arange(8) * 1.7 / 7
@@ -68,6 +68,14 @@ def test_sndr_falls_with_noise():
 def test_ktc_noise_of_both_sides():
     # 3.5 pF a side at 85 C: sqrt(2 kT / C) = 53 uV
     assert ktc_noise(3.5e-12, 358.15) == pytest.approx(53.2e-6, rel=0.01)
+
+
+def test_ktc_noise_referred_through_the_gain():
+    bare = ktc_noise(3.5e-12, 358.15)
+    assert input_ktc_noise(3.5e-12, 1.0, 358.15) == pytest.approx(bare)
+    assert input_ktc_noise(3.5e-12, 0.5, 358.15) == pytest.approx(bare * np.sqrt(2))
+    with pytest.raises(ValueError, match="not between 0 and 1"):
+        input_ktc_noise(3.5e-12, 1.3, 358.15)
 
 
 

@@ -129,6 +129,18 @@ def ktc_noise(sampled_farad, kelvin):
     return np.sqrt(2 * BOLTZMANN * kelvin / sampled_farad)
 
 
+def input_ktc_noise(sampled_farad, gain, kelvin):
+    """kT/C of both sides referred to the input, rms volts.
+
+    The charge is frozen on the whole top-plate node, C_s / gain with the
+    preamp gates and wiring, and the input reaches that node through the
+    sampled gain, so the sampled capacitance alone reads sqrt(gain) low.
+    """
+    if not 0 < gain <= 1:
+        raise ValueError(f"sampled gain {gain} is not between 0 and 1")
+    return ktc_noise(sampled_farad, kelvin) / np.sqrt(gain)
+
+
 # -----------------------------------------------------------------------------
 # Coherent sine test
 # -----------------------------------------------------------------------------

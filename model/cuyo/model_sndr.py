@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .converter import SarModel, ktc_noise, noise_shares, sampled_gain, sine_codes, sndr_db
+from .converter import (SarModel, input_ktc_noise, noise_shares, sampled_gain, sine_codes,
+                        sndr_db)
 from .records import RecordError, read_rows
 from .spice import environment, printed_figure, run_bench
 from .transfer import FULL_SCALE, CODES, read_plates
@@ -85,7 +86,8 @@ def build_model(figures, vref, kelvin, cap_corner):
         "plates":             plates,
         "vref":               vref,
         "comparator_noise_v": figures["noise_uv"] * 1e-6,
-        "ktc_noise_v":        float(ktc_noise(sampled_capacitance(cap_corner), kelvin)),
+        "ktc_noise_v":        float(input_ktc_noise(sampled_capacitance(cap_corner),
+                                                    sampled_gain(plates), kelvin)),
         "tau_levels_v":       [float(level) for level in figures["tau_levels_v"]],
         "tau_s":              [float(tau) * 1e-9 for tau in figures["tau_ns"]],
         "memory_alpha":       memory_alpha(figures["residue_uv"], figures["step_v"],
