@@ -38,6 +38,10 @@ build/gds/%.gds: layout/cdac.tcl spice/%.spice
 	CDAC_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > $(@D)/$*.log 2>&1
 	test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
+# committed picture of the array, drawn again after a layout change
+doc/cdac_layout.png: build/gds/cdac.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< $@
+
 build/gds/lsb_reset.gds: layout/lsb_reset.tcl
 	mkdir -p $(@D)
 	rm -f $@

@@ -89,7 +89,8 @@ def main():
     args = parser.parse_args()
 
     prefixes = dict(item.split("=", 1) for item in args.prefix)
-    module = json.loads(Path(args.netlist).read_text())["modules"][args.top]
+    modules = json.loads(Path(args.netlist).read_text())["modules"]
+    module = modules[args.top]
     orders = read_pin_orders(args.kit)
     names, ports = name_nets(module, prefixes)
 
@@ -104,6 +105,9 @@ def main():
                 pins.append(SUPPLIES[pin])
             elif pin in cell["connections"]:
                 pins.append(net(cell["connections"][pin][0], names))
+            elif modules.get(kind, {}).get("ports", {}).get(pin, {}).get("direction") == "output":
+                # the clock tree's dummy loads leave their outputs open
+                pins.append(f"open{index}_{pin.lower()}")
             else:
                 sys.exit(f"pin {pin} of {kind} is not connected")
         lines.append(f"x{index} " + " ".join(pins) + f" {kind}")
