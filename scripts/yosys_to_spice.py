@@ -43,7 +43,7 @@ def wire_bit_names(name, wire, prefixes):
 
 def name_nets(module, prefixes):
     names = {}
-    ports = []
+    ports = {}
     for port, wire in module["ports"].items():
         bit_names = wire_bit_names(port, wire, prefixes)
         for bit, bit_name in zip(wire["bits"], bit_names):
@@ -52,7 +52,7 @@ def name_nets(module, prefixes):
             if bit in names:
                 sys.exit(f"ports {names[bit]} and {bit_name} share a net")
             names[bit] = bit_name
-        ports.extend(reversed(bit_names) if not wire.get("upto") else bit_names)
+        ports[port] = list(reversed(bit_names) if not wire.get("upto") else bit_names)
 
     # Public wires keep a readable name, the rest are numbered.
     taken = set(names.values())
@@ -83,6 +83,8 @@ def main():
     parser.add_argument("kit", help="absolute path of the kit's cell netlist")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", required=True)
+    parser.add_argument("--ports", help="port order of the subcircuit, vectors by name, "
+                        "in place of the netlist's own")
     parser.add_argument("--prefix", action="append", default=[],
                         metavar="VECTOR=STEM",
                         help="name the bits of a vector port STEM<index>")
@@ -122,7 +124,14 @@ def main():
         f".include {args.kit}",
         "",
     ]
-    subckt = wrap(f".subckt {args.top} " + " ".join(ports + list(SUPPLIES.values())))
+    # A routed netlist lists its ports in another order than the RTL, so the
+    # order that the instances expect is given here.
+    order = args.ports.split() if args.ports else list(ports)
+    if sorted(order) != sorted(ports):
+        sys.exit(f"--ports {' '.join(order)} does not match the ports of {args.top}: "
+                 f"{' '.join(ports)}")
+    pins = [bit for port in order for bit in ports[port]]
+    subckt = wrap(f".subckt {args.top} " + " ".join(pins + list(SUPPLIES.values())))
     text = "\n".join(header + subckt + lines + [f".ends {args.top}", ""])
     Path(args.output).write_text(text)
 

@@ -1,0 +1,99 @@
+# =============================================================================
+# test_yosys_to_spice.py    Register netlist as a SPICE subcircuit
+# =============================================================================
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts/yosys_to_spice.py"
+
+KIT = """.subckt cell_inv Y A VDD VSS
+.ends
+.subckt cell_buf X A VDD VSS
+.ends
+"""
+
+
+def netlist(tmp_path):
+    """A top with its ports in routed order: out before the input vector."""
+    cells = {
+        "cell_inv": {"ports": {"A": {"direction": "input", "bits": [2]},
+                               "Y": {"direction": "output", "bits": [3]}}},
+        "cell_buf": {"ports": {"A": {"direction": "input", "bits": [2]},
+                               "X": {"direction": "output", "bits": [3]}}},
+    }
+    top = {
+        "ports": {
+            "out":  {"direction": "output", "bits": [4]},
+            "data": {"direction": "input", "bits": [5, 6]},
+        },
+        "netnames": {},
+        "cells": {
+            "buffer": {"type": "cell_buf", "connections": {"A": [5], "X": [4]}},
+            "load":   {"type": "cell_inv", "connections": {"A": [6]}},
+        },
+    }
+    path = tmp_path / "top.json"
+    path.write_text(json.dumps({"modules": {"top": top, **cells}}))
+    kit = tmp_path / "kit.spice"
+    kit.write_text(KIT)
+    return path, kit
+
+
+def convert(tmp_path, *options):
+    path, kit = netlist(tmp_path)
+    output = tmp_path / "top.spice"
+    result = subprocess.run([sys.executable, SCRIPT, path, kit, output, "--top", "top",
+                             "--prefix", "data=d", *options], capture_output=True, text=True)
+    return result, output
+
+
+def subckt_line(text):
+    lines = text.splitlines()
+    start = next(n for n, line in enumerate(lines) if line.startswith(".subckt"))
+    words = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_ports_in_the_given_order(tmp_path):
+    result, output = convert(tmp_path, "--ports", "data out")
+    assert result.returncode == 0, result.stderr
+    assert subckt_line(output.read_text()) == [".subckt", "top", "d1", "d0", "out", "vdd", "vss"]
+
+
+def test_ports_in_the_netlist_order_by_default(tmp_path):
+    result, output = convert(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert subckt_line(output.read_text())[2:5] == ["out", "d1", "d0"]
+
+
+def test_port_list_that_misses_a_port_is_refused(tmp_path):
+    result, _ = convert(tmp_path, "--ports", "data")
+    assert result.returncode != 0
+    assert "does not match the ports of top" in result.stderr
+
+
+def test_open_output_gets_its_own_net(tmp_path):
+    result, output = convert(tmp_path, "--ports", "data out")
+    assert result.returncode == 0, result.stderr
+    load = [line for line in output.read_text().splitlines() if line.endswith("cell_inv")]
+    assert load and load[0].split()[1].startswith("open")
+
+
+def test_open_input_is_refused(tmp_path):
+    path, kit = netlist(tmp_path)
+    data = json.loads(path.read_text())
+    del data["modules"]["top"]["cells"]["load"]["connections"]["A"]
+    data["modules"]["top"]["cells"]["load"]["connections"]["Y"] = [6]
+    path.write_text(json.dumps(data))
+    result = subprocess.run([sys.executable, SCRIPT, path, kit, tmp_path / "out.spice",
+                             "--top", "top"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pin A of cell_inv is not connected" in result.stderr
