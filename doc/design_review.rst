@@ -172,3 +172,77 @@ NMOS with mirrors, which has exactly one operating point and so needs no
 start-up circuit. The bias_start bench ramps the supply from zero in 1 us at
 every corner and prints each bias current once settled, with the settling
 time to 1 %.
+
+4. Register, model terms and faults
+===================================
+
+The second half of the plan (the register's sequences and flow constraints,
+the model's memory and noise shares, and the two planted faults) was reviewed
+after its first cut, by reading and hand calculation only, against the
+specification, the plan, the register and its benches, the flow's
+configuration and constraints, the model and the fault patches. Its five
+findings are listed below with the fix and the test or run that covers each.
+None moved a binding row past its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - With rst_n forcing sample and sample_top at once and cutting conv,
+       a reset falling 0.5 ns before a falling edge turned the TGs on about
+       0.3 to 0.6 ns before the E and MSB drivers were released, and a pulse
+       across a falling edge with no rising edge re-enabled the drivers
+       under the TGs for about 12.6 ns.
+     - low
+     - Reset reaches the windows only through their flops (failure note
+       4.1).
+     - sar_register_tb asserts resets 1 ns after a rising edge and 0.5 ns
+       before a falling edge and drives a 5 ns pulse across a falling edge.
+       The two earlier registers fail it with 50 and 52 failures.
+   * - G2
+     - The kT/C term took the 64 sampled units alone, while the charge is
+       frozen on the whole top-plate node, so it read 14 to 16 % low.
+     - low
+     - The term is referred to the input through the sampled gain.
+     - tests/test_converter.py (a gain of 0.5 gives sqrt(2) times the
+       noise); noise_ktc_uv of model_sndr at each corner
+   * - G3
+     - Two equal steps of the whole converter left 350 and 194 uV on the
+       top plates, so part of the residue depends on the converter's state,
+       which the linear memory term cannot hold and which no multiple of
+       alpha bounds.
+     - low
+     - None in the design. signoff/pending lists the gap with a bound by
+       hand calculation of at most 0.28 dB at slow_cold.
+     - signoff/pending, memory_whole_converter
+   * - G4
+     - adc_power simulated the netlist before clock-tree synthesis, so the
+       nine clock buffers of the routed register (about 63 uW by the kit's
+       Liberty) were not counted.
+     - low
+     - adc_power simulates the routed netlist of the flow.
+     - adc_power at typical
+   * - G5
+     - The benches give the register 0.15 ns to its outputs, while the
+       routed register takes 0.77 to 0.94 ns at the slow Liberty corner,
+       which leaves the first trial 5.6 to 5.9 ns of settling against the
+       5 ns budget, never simulated.
+     - low
+     - None needed. adc_dc at slow_cold with the d_cosim delay set to 0.9 ns
+       in a copy converts all eight inputs exactly.
+     - signoff sim of adc_dc at slow_cold on the tree of commit 254701c
+       with that delay, run once outside CI (0 LSB, lowest lsb node
+       -0.056 V, 374 s)
+
+The review found these cases to hold: the conversion sequence of cycles 0 to
+15, a reset at every cycle within the constraint's window, power-up with
+unknown flops, the cosimulation wrapper's port order, the flow's loads and
+slacks, the comparator's load on comp, the signs of the memory, tracking and
+comparator noise terms, the method of the noise shares, and both planted
+faults, each caught for the reason it was written for.
