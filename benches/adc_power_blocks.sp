@@ -19,6 +19,12 @@ save i(v.xadc.vsense_vdd_sampler) i(v.xadc.vsense_vdd_driver) i(v.xadc.vsense_vd
 
 .include benches/adc_frame.inc
 
+* At slow_cold the operating point of the cell register's latches did not
+* converge, by gmin or source stepping or the transient ramp, after 23
+* minutes. 1 Tohm from every node to ground lets gmin stepping finish and
+* draws about 1 pA a node.
+.option rshunt=1e12
+
 .control
 let from = tstart
 let to = tstart + 16*conversions*tper
