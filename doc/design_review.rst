@@ -2,9 +2,9 @@
 .. design_review.rst    Findings against the plan and their coverage
 .. ============================================================================
 
-=====================
+======================
 Cuyo-Split plan review
-=====================
+======================
 
 1. Findings
 ===========

@@ -91,6 +91,19 @@ the same trap is not walked into twice.
    steps failed as it resolved. The bench now sets the latch with comp low
    by an initial condition on q.
 
+2.6 Routed register with its ports reordered
+   With adc_power taking the routed netlist of the register, the operating
+   point of the whole converter failed at once. The routed netlist lists the
+   register's ports in another order than the RTL, so the cell subcircuit
+   joined the top level's nets to the wrong pins. scripts/yosys_to_spice.py
+   now takes the port order that the instances expect.
+
+2.7 Operating point of the cell register at slow_cold
+   The power split at slow_cold, with the register as routed standard cells,
+   stopped after 23 minutes with every operating-point method failed, and a
+   relative tolerance of 1e-4 did not help. The power-split bench now puts
+   1 Tohm from every node to ground, which lets gmin stepping finish.
+
 3. Layout and extraction
 ========================
 
@@ -167,3 +180,10 @@ the same trap is not walked into twice.
    the TGs close at the falling edge after it. The bench asserts resets 1 ns
    after a rising edge and 0.5 ns before a falling edge, and drives a pulse
    across a falling edge that the register must ignore.
+
+4.2 Clock tree too slow for the 1 ns outputs
+   With the flow's default sg13g2_buf_4 clock buffers, the outputs to the
+   drivers and the sampler missed their 1 ns at the slow Liberty corner by
+   10 to 30 ps. The tree is built of sg13g2_buf_8, which takes about 0.1 ns
+   off its latency, and repair aims 0.2 ns past zero slack.
+

@@ -33,140 +33,44 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample
 
 ## 2. Results
 
-### 2.1 Converter
-
-The table below gives every row of signoff/cuyo.toml. The figures come from the clean-clone CI run of commit 72f5935 (718 s of wall time on 8 cores). The capacitor array and the lsb resets in every bench are the netlists extracted from their layouts, and the other blocks are their schematics. Mismatch rows take 30 fixed seeds at each corner.
+doc/datasheet.rst is the converter's datasheet. It gives every figure with its limit, its worst corner, its source (model, schematic or extracted layout) and the run that made it, with the timing, the power by block, the noise budget, the layout and the register's verification. The table below gives the main rows from the clean-clone CI run of commit 3884a6b (26.7 minutes of wall time on 8 cores), in which signoff/cuyo.toml and signoff/cdac.toml both end in SIGNOFF PASS and every planted fault is caught.
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|
-| code error, eight DC inputs, typical | ±2 LSB | 0 LSB | typical | schematic blocks, extracted array, adc_dc |
 | code error, eight DC inputs, every corner | ±2 LSB | 0 LSB | every corner | schematic blocks, extracted array, adc_dc |
-| total power at 4 MS/s, register as standard cells | 600 uW | 321 uW | typical | schematic blocks, extracted array, adc_power (two conversions) |
+| total power at 4 MS/s, register as routed standard cells | 600 uW | 377.6 uW | typical | schematic blocks, extracted array, adc_power |
 | comparator offset, \|mean\| + 3 sigma | 5 mV (stretch 3.5 mV) | 1.75 mV | fast_hot | schematic, comp_offset |
 | \|INL\|, endpoint fit | 1.0 LSB | 0.402 LSB | fast_hot sample 22 | extracted array, cdac_linearity |
 | sawtooth step at the 16-code boundaries | 0.2 LSB | 0.043 LSB | fast_hot sample 26 | extracted array, cdac_linearity |
-| largest boundary DNL (project stretch row) | 0.2 LSB | 0.603 LSB, missed | fast_hot sample 24 | extracted array, cdac_linearity |
-| SNDR at 101/1024 fs, -1 dBFS | 57 dB | 59.04 dB | fast_hot sample 22 | model, model_sndr, with the extracted array's weights |
+| SNDR at 101/1024 fs, -1 dBFS | 57 dB | 59.02 dB | fast_hot sample 22 | model, model_sndr |
 | SNDR at typical (stretch) | 59.5 dB | 59.22 dB, missed | typical sample 24 | model, model_sndr |
 | model code against transistor code | ±1 LSB | 0 LSB | every corner | model and transistors, model_codes |
-| lowest lsb node while converting (project row) | -0.1 V | -0.078 V | fast_hot | schematic blocks, extracted array, adc_dc |
-| TG time constant (project row) | 0.4 ns | 0.224 ns | slow_cold | schematic, sampler_tracking |
-| TG time constant spread (project row) | 0.28 ns | 0.200 ns | slow_cold | schematic, sampler_tracking |
-| comparator decision, 0.1 LSB after the opposite decision (project row) | 6.8 ns | 2.83 ns | slow_cold | schematic, comp_decision |
-| bias settling after a 1 us supply ramp (project row) | 2000 ns | 945 ns | slow_cold | schematic, bias_start |
-| register bench, reset test, flow and slack | 0 | not built yet | | pending |
+| register bench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus, sar_bench |
+| register routing violations, slack at slow and fast | 0, 0 ns | 0, 0.202 ns, 0.192 ns | | routed register, sar_flow |
+| sawtooth of the drawn array, 30 samples | 0.2 LSB | 0.037 LSB | typical sample 26 | extracted array, signoff/cdac.toml |
 
-The comparator's 1 LSB decision takes 1.42 to 2.41 ns in comp_decision of the same CI run. The SNDR figure is the model's. It applies the measured bit weights of each seed, kT/C at the corner's temperature and capacitance, the comparator noise and the measured TG time constant against input. The extracted array's weights cost about 0.6 dB of the typical stretch row against the schematic array of the first cut (59.86 dB), which signoff/pending lists with the boundary DNL stretch row.
-
-The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The preamp's output noise from 1 kHz to 100 GHz is divided by its gain. The StrongARM input pair is held at its mid-integration operating point, with its drains held by sources and the cross-coupled pair off, and its drain noise is integrated up to 1/(2 t_int). t_int is timed from a transient of the latch. The latch noise is referred to the preamp input through the pair's transconductance and the preamp gain, and the two parts are added in rms. The table below gives the estimate from `signoff sim signoff/cuyo.toml comp_noise` at each corner on the tree of commit efc0679 (CI does not run comp_noise, because no row uses it).
-
-| corner | preamp gain | t_int | preamp noise | latch noise at the preamp input | total |
-|---|---|---|---|---|---|
-| typical | 5.37 | 0.47 ns | 130 uV | 64 uV | 145 uV |
-| slow_cold | 6.18 | 0.68 ns | 104 uV | 43 uV | 113 uV |
-| fast_hot | 4.79 | 0.32 ns | 153 uV | 87 uV | 177 uV |
-
-No stability row applies, because no amplifier has a feedback loop. The preamp is an open-loop PMOS pair with rppd loads and no common-mode feedback. No start-up row applies either, because the bias is an rppd resistor into a diode-connected NMOS with mirrors, which has one operating point. The bias_start bench ramps the supply from zero in 1 us and prints every bias current once settled. The table below gives its figures from bias_start at each corner in the clean-clone CI run of commit 72f5935.
-
-| corner | reference | mirror | preamp tail | vcm divider | vcm | settling to 1 % |
-|---|---|---|---|---|---|---|
-| typical | 15.3 uA | 15.3 uA | 131 uA | 10.2 uA | 0.300 V | 747 ns |
-| slow_cold | 13.1 uA | 12.9 uA | 108 uA | 9.4 uA | 0.300 V | 945 ns |
-| fast_hot | 17.7 uA | 17.8 uA | 155 uA | 11.2 uA | 0.300 V | 570 ns |
-
-### 2.2 Drawn array
-
-The table below gives every row of signoff/cdac.toml from `signoff run signoff/cdac.toml` on the tree of commit b2d2662, run once outside CI, which ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no error on either array or on the lsb reset, LVS matches all three, and the extracted arrays hold capacitance only. The array's weight benches (benches/cdac_array_linearity.sp and cdac_unit_bridge_linearity.sp) hold only drawn cells: the extracted array and the two extracted lsb resets, with the bench's own sources. They leave out the top-plate loads, because a load on a top plate scales every weight of its side alike. The converter's cdac_linearity, which holds the sampler, preamp and bias beside the array, read 0.0022 LSB of sawtooth against 0.0023 LSB here (`signoff sim` of both configurations at typical with nominal matching, tree of commit b2d2662).
-
-| figure | limit | result | worst at | source |
-|---|---|---|---|---|
-| sawtooth, 30 samples, every corner (locked row) | 0.2 LSB | 0.037 LSB | typical sample 26 | extracted array and lsb resets, cdac_linearity |
-| sawtooth at nominal matching, typical (project row) | 0.02 LSB | 0.0023 LSB | typical | extracted array and lsb resets, cdac_linearity |
-| sawtooth at nominal matching, every corner (project row) | 0.05 LSB | 0.0060 LSB | slow_cold | extracted array and lsb resets, cdac_linearity |
-| sawtooth of the unit-bridge array (project row) | at least 0.5 LSB | 0.784 LSB | fast_hot | extracted unit-bridge array and lsb resets, cdac_unit_bridge_linearity |
-| metal over a MIM other than its own connection (project rows) | 0 um2 | 0 um2 | both arrays | layout, scripts/layout_rules.py |
-| cell area | | 29004 um2 | both arrays | layout |
-| cell area, lsb reset | | 11.8 um2 | | layout |
-
-The unit-bridge array reads an INL of 0.796 to 0.800 LSB and a sawtooth of 0.784 to 0.800 LSB over the three corners at nominal matching. scripts/layout_rules.py also prints two design figures, which gate nothing. The smallest margin to the wide-line spacing rules is 0.26 um, on Metal3 at the bus strip, and the arrays hold no N+ area outside a well, so LU.b has no distance to measure.
-
-The plot below shows the INL of both extracted arrays at the typical corner with nominal matching, from `signoff sim signoff/cdac.toml cdac_linearity --corner typical --samples 0` and the same run of cdac_unit_bridge_linearity on the tree of commit b2d2662, drawn by scripts/plot_linearity.py. The sized bridge leaves 0.0023 LSB of sawtooth and the unit bridge 0.793 LSB.
-
-![INL of the extracted arrays with the sized and the unit bridge](doc/inl_extracted_typical.png)
-
-### 2.3 Bridge and lsb parasitic
-
-The bridge is 6.380 x 6 um. Its width was solved by scripts/lsb_parasitic.py from the extracted array, which classes every capacitor on each lsb node by its other net, and the signed sawtooth of cdac_linearity at nominal matching (15 LSB less the LSB segment's span) stands at +0.0024 LSB with the drawn lsb resets on the tree of commit b2d2662. At 0.24 LSB for each fF that asks for 0.01 fF more bridge, about 1 nm of width, below the 5 nm grid, so the width stands untrimmed. The table below sets the plan's schematic estimate of Cp beside the extracted classes on lsb_p (lsb_n is its point image and reads the same), from scripts/lsb_parasitic.py on the extraction of commit b2d2662.
-
-| class | schematic estimate (first cut) | extracted (commit b2d2662) |
-|---|---|---|
-| reset drain | 0.30 fF | 0.27 fF (kit junction and overlap at zero bias, on the drawn drain's area and perimeter) |
-| route to the reset switch | 3.00 fF | 1.11 fF (drawn in lsb_reset: via stack from the TopMetal2 landing and Metal1 to the drain) |
-| lsb route and patches to the substrate | 1.00 fF | 10.48 fF |
-| to vss (shield and dummies) | | 9.35 fF |
-| to MSB bottom plates | | 0.57 fF |
-| LSB units' fringe against 16 units' | | -5.43 fF |
-| Cp = C_LT - 16 U | 4.30 fF | 16.36 fF |
-| to top_p, in parallel with the bridge | | 1.97 fF, subtracted |
-| to top_n, cross weight | | 0 fF |
-| bits 0 to 3 straight onto top_p | | 0.68 fF |
-
-Cp is over the 10 fF budget of the plan. The budget was set to hold the sawtooth at the cap corners, where the MIMs move by 10 % and the extracted couplings do not. With Cp at 9.7 fF and no shield, the coupling between the lsb patches and the neighbouring top-plate patches left 0.078 LSB at slow_cold, and the vss shield that removes it raises Cp (doc/failures.rst, note 3.3).
-
-### 2.4 Crossings
-
-The table below gives the main figures of `make crossings` on commit 7893b45 (the tree differed only in signoff/pending), run once outside CI, at the three crossings of the specification's ranges. That commit still had the lsb reset and its wire as schematic estimates, which moved the locked corners' INL and sawtooth by under 0.004 LSB when they were drawn; the crossings were not run again. The capacitor array is the extracted netlist. doc/crossings.md holds the whole table that the run wrote. Every block works at every crossing and every row holds, except the boundary DNL stretch row, which is missed at every corner too.
-
-| figure | limit | fast_hot_low (ff, 1.14 V, 85 C, bcs) | slow_fast_passives (ss, 1.14 V, -40 C, bcs) | fast_slow_passives (ff, 1.26 V, 85 C, wcs) |
-|---|---|---|---|---|
-| comparator offset, 3 sigma of 2 samples | 5 mV | -1.92 mV | 1.11 mV | -1.93 mV |
-| comparator decision, 0.1 LSB | 6.8 ns | 1.96 ns | 2.82 ns | 1.67 ns |
-| comparator noise (estimate) | | 191 uV | 121 uV | 165 uV |
-| \|INL\|, 30 samples | 1 LSB | 0.404 LSB | 0.393 LSB | 0.347 LSB |
-| sawtooth, 30 samples | 0.2 LSB | 0.046 LSB | 0.044 LSB | 0.038 LSB |
-| boundary DNL (stretch) | 0.2 LSB | 0.606 LSB, missed | 0.604 LSB, missed | 0.528 LSB, missed |
-| TG time constant | 0.4 ns | 0.093 ns | 0.193 ns | 0.092 ns |
-| TG time constant spread | 0.28 ns | 0.063 ns | 0.172 ns | 0.059 ns |
-| code error, eight DC inputs | 2 LSB | 0 LSB | 0 LSB | 0 LSB |
-| lowest lsb node while converting | -0.1 V | -0.068 V | -0.051 V | -0.085 V |
-
-### 2.5 Bench times
-
-The table below gives the time of one run of each bench, read from the file times of its folders in the clean-clone CI run of commit 72f5935, while other runs shared the 8 cores. adc_dc took 393 to 401 s a run on the schematic array in the CI run of the first cut, 268 to 279 s with the extracted array in the CI run of commit 5b0d3d6, and 303 to 326 s in this one, over its 5 min budget while the cores are shared. Run alone on one thread (`signoff sim signoff/cuyo.toml adc_dc --corner fast_hot` on the tree of commit b2d2662, with one short run beside it) it took 286 s, inside the budget, so the load on the shared cores moves it by more than the extracted capacitors do. In a `signoff run` outside CI with more runs in parallel it took 449 to 459 s. DRC of both arrays takes 6 to 9 s, LVS 1 s and extraction 1 s, and `signoff extract` of one array 1.5 s.
-
-| bench | one run | budget |
-|---|---|---|
-| adc_dc | 303 to 326 s (286 s alone) | 5 min |
-| adc_power | 252 s | 8 min |
-| model_codes | 265 to 276 s | 6 min |
-| comp_offset | 5 to 9 s a sample | 10 s |
-| comp_decision | 3 s | 10 s |
-| cdac_linearity | 0 to 3 s a sample | 10 s |
-| sampler_tracking | 4 s | 10 s |
-| bias_start | 2 s | 10 s |
-| model_sndr | 6 to 14 s a sample | 30 s |
+The Walden figure of merit from the power and SNDR rows is 129 fJ per conversion step. signoff/pending lists what stays open: the two missed stretch rows (boundary DNL 0.603 LSB, typical SNDR 59.22 dB), Cp of 16.4 fF against its 10 fF budget, the gap between the memory bench and one whole-converter run, and the tracking term taken from one TG.
 
 ## 3. Drawn array
 
-Both sides of the array are drawn by layout/cdac.tcl in one 15 x 15 matrix at a 10.6 um pitch, with the N side the point image of the P side about the centre. The 10.6 um pitch leaves 5 um between the generator's TopMetal1 patches, room for a 1.64 um strap with its spacing on each side, so no metal of another net lies over any MIM. The LSB segments and their bridges sit at the centre, each bridge with its terminator, the top-plate via site and two grounded dummies around it. MSB sites take their bits by a ruler sequence in order of distance from the centre, so every bit spreads over all radii. A full ring of dummies closes the matrix. Bottom plates run on Metal4 tracks beneath their own columns to a Metal3 bus strip beyond the ring. The lsb node is a comb of minimum-width TopMetal1 straps, ringed by a vss shield, and climbs to TopMetal2 to leave the cell along a gap. `make layout` writes build/gds/cdac.gds and build/gds/cdac_unit_bridge.gds, and no GDS is committed.
-
-The lsb reset (layout/lsb_reset.tcl, build/gds/lsb_reset.gds) is the cell that meets each lsb pin. Its origin is a 2 um TopMetal2 landing on the end of the array's lsb lead, with a via stack down to Metal1 and the 0.3 um NMOS 2 um beside it, a substrate tie 1.15 um from its source pad and the gate drawn out on poly to its own contact, clear of the drain. The converter places one at each lsb pin on the sampler's reset_n, so the route from the array to the switch is extracted rather than estimated.
+Both sides of the array are drawn by layout/cdac.tcl in one 15 x 15 matrix at a 10.6 um pitch, with the N side the point image of the P side about the centre. The LSB segments and their bridges sit at the centre, and a full ring of dummies closes the matrix. The lsb reset (layout/lsb_reset.tcl) is a cell of its own at each lsb pin, so the route from the array to the switch is extracted rather than estimated. `make layout` writes build/gds/cdac.gds, build/gds/cdac_unit_bridge.gds and build/gds/lsb_reset.gds, and no GDS is committed. The register is placed and routed by the kit's stock OpenROAD flow (flow/sar_register), which `make build` runs into build/flow.
 
 ## 4. Use
 
-The project needs the tools of this machine kind (ngspice 45, Verilator, Yosys, Icarus Verilog, Magic, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT`) and `signoff`, the project's sign-off tool. Two commands do all the set-up on a fresh machine:
+The project needs the tools of this machine kind (ngspice 45, Verilator, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT`) and `signoff`, the project's sign-off tool. Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make convert` | installs the Python packages, builds the register's d_cosim library and standard-cell netlist, draws both arrays and the lsb reset into build/gds, and converts the eight DC inputs at the typical corner |
+| `make convert` | installs the Python packages, builds the register's d_cosim library, runs the register through the OpenROAD flow for its standard-cell netlist, draws both arrays and the lsb reset into build/gds, and converts the eight DC inputs at the typical corner |
 | `make test` | the same set-up, then the pytest suite and `signoff run` on signoff/cuyo.toml and signoff/cdac.toml |
 
-`make crossings` runs the shortest bench of each block and adc_dc once at each crossing of the specification's ranges (section 2.4). It is not part of CI. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+Three longer runs are make targets outside CI, and the datasheet records their results. `make crossings` runs the shortest bench of each block and adc_dc once at each crossing of the specification's ranges. `make model-full` runs the model at every corner on a 16384-point record and on a slow sine for the full linearity. `make power-blocks` splits the power by block at every corner. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## 5. Documents
 
 | file | contents |
 |---|---|
+| doc/datasheet.rst | the datasheet |
 | doc/design_review.rst | findings against the plan and the runs that cover them |
 | doc/failures.rst | design failures met and their fixes |
 | doc/crossings.md | the full table of the crossing run |

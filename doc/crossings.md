@@ -1,4 +1,4 @@
-The table below holds the figures and row verdicts that signoff sim printed for make crossings at commit 7893b45 (the tree differed only in signoff/pending), one column for each crossing. Blocks simulated from their schematic: bias, preamp, latch, sampler, cdac_driver.
+The table below holds the figures and row verdicts that signoff sim printed for make crossings at commit ee5ea95, one column for each crossing. Blocks simulated from their schematic: bias, preamp, latch, sampler, cdac_driver.
 
 This file was written by scripts/crossings_table.py from the run's logs.
 
@@ -14,12 +14,12 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | cdac_linearity.top_p_dc_v | | 0.3002..0.30481 (sigma 0.00109) | 0.29814..0.30277 (sigma 0.0011) | 0.30056..0.30518 (sigma 0.00109) |
 | cdac_linearity.top_n_dc_v | | 0.30019..0.30482 (sigma 0.0011) | 0.29814..0.30277 (sigma 0.0011) | 0.30055..0.30518 (sigma 0.0011) |
 | cdac_linearity.weights_written | | 24 | 24 | 24 |
-| cdac_linearity.inl_lsb | | 0.2091..0.4037 (sigma 0.0543) | 0.2044..0.3931 (sigma 0.0532) | 0.1611..0.3474 (sigma 0.0546) |
-| cdac_linearity.sawtooth_lsb | | 0.0001..0.0459 (sigma 0.0113) | 0.0013..0.0444 (sigma 0.0109) | 0.0002..0.0377 (sigma 0.0103) |
-| cdac_linearity.boundary_dnl_lsb | | 0.302..0.6063 (sigma 0.0759) | 0.2985..0.6044 (sigma 0.0715) | 0.2215..0.5278 (sigma 0.08) |
-| row inl | at most 1 | 0.4037 LSB (sample 22), met on the schematic | 0.3931 LSB (sample 22), met on the schematic | 0.3474 LSB (sample 22), met on the schematic |
-| row sawtooth | at most 0.2 | 0.0459 LSB (sample 26), met on the schematic | 0.0444 LSB (sample 26), met on the schematic | 0.0377 LSB (sample 6), met on the schematic |
-| row boundary_dnl_stretch | at most 0.2 | 0.6063 LSB (sample 24), missed on the schematic (stretch) | 0.6044 LSB (sample 24), missed on the schematic (stretch) | 0.5278 LSB (sample 24), missed on the schematic (stretch) |
+| cdac_linearity.inl_lsb | | 0.2087..0.4024 (sigma 0.0543) | 0.206..0.3915 (sigma 0.053) | 0.1617..0.3477 (sigma 0.0546) |
+| cdac_linearity.sawtooth_lsb | | 0.0001..0.0428 (sigma 0.0106) | 0.0013..0.0412 (sigma 0.0101) | 0.0002..0.0375 (sigma 0.0103) |
+| cdac_linearity.boundary_dnl_lsb | | 0.2989..0.6031 (sigma 0.0763) | 0.2953..0.6006 (sigma 0.0714) | 0.2217..0.5279 (sigma 0.0806) |
+| row inl | at most 1 | 0.4024 LSB (sample 22), met on the schematic | 0.3915 LSB (sample 22), met on the schematic | 0.3477 LSB (sample 22), met on the schematic |
+| row sawtooth | at most 0.2 | 0.0428 LSB (sample 26), met on the schematic | 0.0412 LSB (sample 26), met on the schematic | 0.0375 LSB (sample 6), met on the schematic |
+| row boundary_dnl_stretch | at most 0.2 | 0.6031 LSB (sample 24), missed on the schematic (stretch) | 0.6006 LSB (sample 24), missed on the schematic (stretch) | 0.5279 LSB (sample 24), missed on the schematic (stretch) |
 | sampler_tracking.tau_ns | | 0.09323 | 0.193 | 0.091699 |
 | sampler_tracking.tau_spread_ns | | 0.062538 | 0.17246 | 0.058796 |
 | sampler_tracking.tau_source_ns | | 2.8183 | 2.637 | 3.1951 |
@@ -52,7 +52,7 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | comp_decision.decision_0p1lsb_ns | | 1.9557 | 2.816 | 1.6727 |
 | comp_decision.decision_1lsb_ns | | 1.677 | 2.4001 | 1.4361 |
 | row comparator_decision | at most 6.8 | 1.9557 ns, met on the schematic | 2.816 ns, met on the schematic | 1.6727 ns, met on the schematic |
-| adc_dc.strobe | | 3.4891e-07..2.0989e-06 | 3.4891e-07..2.0989e-06 | 3.4891e-07..2.0989e-06 |
+| adc_dc.strobe | | 3.4891e-07..2.0989e-06 | 3.4892e-07..2.0989e-06 | 3.4891e-07..2.0989e-06 |
 | adc_dc.level0 | | 1.14 | 1.14 | 1.26 |
 | adc_dc.level1 | | 0..1.14 | 0..1.14 | 0..1.26 |
 | adc_dc.level2 | | 0..1.14 | 0..1.14 | 0..1.26 |
@@ -64,8 +64,8 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | adc_dc.level8 | | 0..1.14 | 0..1.14 | 0..1.26 |
 | adc_dc.level9 | | 0..1.14 | 0..1.14 | 0..1.26 |
 | adc_dc.level10 | | 0..1.14 | 0..1.14 | 0..1.26 |
-| adc_dc.lsb_min_v | | -0.067774 | -0.051253 | -0.084544 |
-| adc_dc.lsb_max_v | | 0.85498 | 0.84438 | 0.85866 |
+| adc_dc.lsb_min_v | | -0.067679 | -0.051167 | -0.084381 |
+| adc_dc.lsb_max_v | | 0.85485 | 0.84425 | 0.85862 |
 | adc_dc.code_0 | | 28 | 28 | 28 |
 | adc_dc.code_1 | | 166 | 166 | 166 |
 | adc_dc.code_2 | | 304 | 304 | 304 |
@@ -77,4 +77,4 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | adc_dc.code_error_lsb | | 0 | 0 | 0 |
 | row adc_codes_typical | at most 2 | 0 LSB, met on the schematic | 0 LSB, met on the schematic | 0 LSB, met on the schematic |
 | row adc_codes | at most 2 | 0 LSB, met on the schematic | 0 LSB, met on the schematic | 0 LSB, met on the schematic |
-| row lsb_node_low | at least -0.1 | -0.067774 V, met on the schematic | -0.051253 V, met on the schematic | -0.084544 V, met on the schematic |
+| row lsb_node_low | at least -0.1 | -0.067679 V, met on the schematic | -0.051167 V, met on the schematic | -0.084381 V, met on the schematic |
