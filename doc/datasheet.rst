@@ -642,8 +642,9 @@ plan's 590 uV, because its comparator noise is the highest.
 The memory term is e[n] = alpha (x[n] - x[n-1]), with alpha from the
 top_memory bench, which steps the DAC state of a previous code to a new
 input and reads the top plates at the sampling instant. It is linear, so at
-one tone it moves the signal bin alone and its share is zero within the
-method's resolution. One three-conversion run of the whole converter at
+one tone it moves the signal bin alone, and its share is zero within the
+method's resolution of about 26 uV, which re-rounding the record alone
+leaves at slow_cold's alpha. One three-conversion run of the whole converter at
 slow_cold read two to four times more residue than the bench, and the part
 that depends on the converter's state would take at most 0.28 dB by hand
 calculation (signoff/pending, memory_whole_converter). The tracking term
