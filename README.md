@@ -30,6 +30,8 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample
 | spice/bias.spice | current reference and vcm divider |
 | spice/cuyo_split.spice | top level |
 | rtl/sar_register.sv | SAR register |
+| rtl/sar_register_tb.sv, rtl/sar_reset_tb.sv | the register's self-checking testbench and reset test (Icarus) |
+| flow/sar_register | the register's configuration and constraints for the kit's OpenROAD flow |
 
 ## 2. Results
 
