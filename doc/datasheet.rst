@@ -525,7 +525,8 @@ b2d2662).
 
 The bridge is one cap_cmim of 6.380 x 6 um. Its width was solved from the
 extracted array by scripts/lsb_parasitic.py, which classes every capacitor on
-each lsb node by its other net, and Cp is 16.36 fF. Cp is over the 10 fF
+each lsb node by its other net, and Cp is 16.36 fF (the script on the
+extraction of commit b2d2662). Cp is over the 10 fF
 budget of the plan, because a vss shield around the LSB block was added to
 hold the sawtooth at the cap corners (signoff/pending, cdac_lsb_parasitic).
 
@@ -848,11 +849,13 @@ boundary DNL stretch row, which is missed at the sign-off corners too.
 
 The capacitor array is drawn by layout/cdac.tcl in Magic, both sides in one
 15 x 15 common-centroid matrix at a 10.6 um pitch with a ring of grounded
-dummies, 155.6 x 186.4 um. The N side is the point image of the P side about
+dummies, 155.6 x 186.4 um (29004 um2 in the CI run). The N side is the point image of the P side about
 the centre, and the LSB segments with their bridges sit at the centre. The
 lsb reset (layout/lsb_reset.tcl) is a cell of its own at each lsb pin, so the
-route from the array to the switch is extracted. Both pass the kit's DRC
-deck and LVS.
+route from the array to the switch is extracted. In the CI run both arrays
+and the lsb reset pass the kit's DRC deck and LVS, and the lsb reset covers
+11.8 um2. The picture is drawn by scripts/layout_png.py from the GDS of
+commit 2be172f (`make doc/cdac_layout.png`).
 
 .. image:: cdac_layout.png
    :alt: Layout of the capacitor array
