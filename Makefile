@@ -27,10 +27,11 @@ build: setup cosim cells layout
 cdac:
 	$(PYTHON) scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py --bridge unit
+	$(PYTHON) scripts/gen_cdac.py --units
 
 # Drawn arrays. Magic reads its script from stdin when the script stops on an
 # error, so stdin is closed, and a GDS left from an earlier run is removed.
-layout: build/gds/cdac.gds build/gds/cdac_unit_bridge.gds build/gds/lsb_reset.gds
+layout: build/gds/cdac.gds build/gds/cdac_unit_bridge.gds build/gds/cdac_units.gds build/gds/lsb_reset.gds
 
 build/gds/%.gds: layout/cdac.tcl spice/%.spice
 	mkdir -p $(@D)

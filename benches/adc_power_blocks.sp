@@ -22,8 +22,11 @@ save i(v.xadc.vsense_vdd_sampler) i(v.xadc.vsense_vdd_driver) i(v.xadc.vsense_vd
 * At slow_cold the operating point of the cell register's latches did not
 * converge, by gmin or source stepping or the transient ramp, after 23
 * minutes. 1 Tohm from every node to ground lets gmin stepping finish and
-* draws about 1 pA a node.
-.option rshunt=1e12
+* draws about 1 pA a node. With the redrawn array, the transient at fast_hot
+* stopped at 623 ns with its step cut to 6e-22 s on node clk (same with
+* maxord=2 or gear). A minimum conductance of 1e-11 S, ten times the default,
+* let it run on; it draws about 12 pA a junction at 1.2 V.
+.option rshunt=1e12 gmin=1e-11
 
 .control
 let from = tstart

@@ -20,11 +20,12 @@ absence is shown on the extracted array at every corner and over mismatch.
 Its key features are listed below.
 
 - 10 bits at 4 MS/s, ±0.9 V differential full scale from a 0.9 V reference
-- INL within 0.41 LSB and a 16-code sawtooth within 0.05 LSB on the
-  extracted array over corners and 30 mismatch samples
-- SNDR of 59.02 dB at 101/1024 fs and -1 dBFS from the model, worst
+- INL within 0.23 LSB and a 16-code sawtooth within 0.05 LSB on the
+  extracted array over corners and 30 mismatch samples, and within 0.03 LSB
+  at nominal matching, where every unit of the array couples alike
+- SNDR of 59.42 dB at 101/1024 fs and -1 dBFS from the model, worst
   over corners and mismatch
-- 378 uW at 4 MS/s and the typical corner, register included
+- 382 uW at 4 MS/s and the typical corner, register included
 - one 1.2 V supply (1.14 to 1.26 V), -40 to 85 C
 - every analog block on sg13_lv devices, the register on sg13g2_stdcell
 
@@ -215,7 +216,7 @@ this table.
 The main figures are listed in this table as the lowest, the typical-corner
 and the highest value over the three corners. A mismatch figure is the worst
 of its 30 samples at each corner. The figures come from the clean-clone CI
-run of commit 3884a6b unless the last column names another run.
+run of commit da0d096 unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -228,75 +229,120 @@ run of commit 3884a6b unless the last column names another run.
      - unit
      - source
    * - \|INL\|, endpoint fit, worst of 30 samples
-     - 0.337
-     - 0.362
-     - 0.402
+     - 0.208
+     - 0.208
+     - 0.226
      - LSB
      - extracted array, cdac_linearity
+   * - \|INL\|, endpoint fit, nominal matching
+     - 0.012
+     - 0.012
+     - 0.029
+     - LSB
+     - extracted array, cdac_linearity of signoff/cdac.toml
+   * - largest DNL, nominal matching
+     - 0.014
+     - 0.014
+     - 0.029
+     - LSB
+     - extracted array, cdac_linearity of signoff/cdac.toml
    * - sawtooth step at the 16-code boundaries, worst of 30 samples
-     - 0.037
-     - 0.037
-     - 0.043
+     - 0.021
+     - 0.021
+     - 0.048
      - LSB
      - extracted array, cdac_linearity
    * - largest boundary DNL, worst of 30 samples
-     - 0.526
-     - 0.560
-     - 0.603
+     - 0.299
+     - 0.299
+     - 0.322
      - LSB
      - extracted array, cdac_linearity
+   * - largest boundary DNL, nominal matching
+     - 0.004
+     - 0.004
+     - 0.029
+     - LSB
+     - extracted array, cdac_linearity
+   * - spread of the MSB units' coupling onto their own top plate
+     - 0.0062
+     - 0.0062
+     - 0.0062
+     - fF
+     - extracted array, unit_coupling of signoff/cdac.toml
    * - SNDR at 101/1024 fs and -1 dBFS, worst of 30 samples
-     - 59.02
-     - 59.22
-     - 59.71
+     - 59.42
+     - 59.75
+     - 60.05
+     - dB
+     - model, model_sndr
+   * - SNDR at 101/1024 fs and -1 dBFS, nominal matching
+     - 59.88
+     - 60.15
+     - 60.36
      - dB
      - model, model_sndr
    * - SNDR, 16384 points, nominal matching
-     - 59.71
-     - 60.06
-     - 60.27
+     - 60.01
+     - 60.34
+     - 60.53
      - dB
-     - model, make model-full on commit ee5ea95
+     - model, make model-full on commit da0d096
    * - SFDR, 16384 points, nominal matching
-     - 79.4
-     - 80.1
-     - 80.6
+     - 83.1
+     - 84.5
+     - 86.3
      - dBc
-     - model, make model-full on commit ee5ea95
-   * - comparator offset, \|mean\| + 3 sigma of 30 samples
+     - model, make model-full on commit da0d096
+   * - comparator offset at the preamp input, \|mean\| + 3 sigma of 30
+       samples
      - 1.10
      - 1.28
      - 1.75
      - mV
      - schematic, comp_offset
-   * - comparator noise, input-referred (estimate from .noise)
+   * - comparator noise at the preamp input (estimate from .noise)
      - 113
      - 145
      - 177
      - uV
-     - schematic, model_sndr in make model-full on commit ee5ea95
+     - schematic, model_sndr in make model-full on commit da0d096
+   * - comparator noise at the converter's input, through the sampled gain
+       (estimate from .noise)
+     - 150
+     - 196
+     - 243
+     - uV
+     - schematic and extracted array, model_sndr in make model-full on
+       commit da0d096
+   * - sampled gain, top-plate difference over input difference
+     - 0.727
+     - 0.743
+     - 0.752
+     -
+     - extracted array, cdac_linearity in make model-full on commit da0d096
    * - code error, eight DC inputs over ±0.85 V
      - 0
      - 0
-     - 0
+     - 1
      - LSB
      - schematic blocks, extracted array, adc_dc
    * - lowest lsb node while converting
-     - -0.078
-     - -0.066
-     - -0.056
+     - -0.039
+     - -0.035
+     - -0.033
      - V
      - schematic blocks, extracted array, adc_dc
    * - TG share of the tracking time constant, worst input
-     - 0.079
-     - 0.114
-     - 0.224
+     - 0.086
+     - 0.124
+     - 0.242
      - ns
      - schematic, sampler_tracking
    * - spread of that time constant over 0.05 to 0.85 V
-     - 0.051
-     - 0.088
-     - 0.200
+     - 0.056
+     - 0.095
+     - 0.216
      - ns
      - schematic, sampler_tracking
    * - comparator decision, 0.1 LSB after the opposite decision
@@ -312,17 +358,20 @@ run of commit 3884a6b unless the last column names another run.
      - ns
      - schematic, bias_start
    * - total power at 4 MS/s
-     - 321
-     - 378
-     - 456
+     - 323
+     - 382
+     - 461
      - uW
      - schematic blocks, extracted array, routed register; adc_power at
        typical, adc_power_blocks at the other corners (make power-blocks on
-       commit 45037f0)
+       commit 00676b7)
 
 The min and max columns hold the lowest and highest value over the three
 corners. slow_cold sets the TG time constant and the decision time, and fast_hot sets
-the INL, the offset, the noise and the lowest SNDR.
+the INL, the offset, the noise and the lowest SNDR. The one code error, at
+slow_cold, is on the input 0.1214 V, which sits 0.08 LSB above its transition
+and reads one code low with the top-plate reset memory of the conversion
+before it (signoff/pending, memory_whole_converter).
 
 6. Specification
 ================
@@ -353,13 +402,13 @@ loads.
      - adc_dc
    * - code error, eight DC inputs, every corner (adc_codes)
      - ±2 LSB
-     - 0 LSB
-     - every corner
+     - 1 LSB
+     - slow_cold
      - schematic blocks, extracted array
      - adc_dc
    * - total power at 4 MS/s (power)
      - 600 uW
-     - 377.6 uW
+     - 381.6 uW
      - typical
      - schematic blocks, extracted array, routed register
      - adc_power, two conversions
@@ -377,32 +426,32 @@ loads.
      - comp_offset, 30 samples
    * - \|INL\|, endpoint fit (inl)
      - 1.0 LSB
-     - 0.402 LSB
-     - fast_hot sample 22
+     - 0.226 LSB
+     - fast_hot sample 21
      - extracted array
      - cdac_linearity, 30 samples
    * - sawtooth at the 16-code boundaries (sawtooth)
      - 0.2 LSB
-     - 0.043 LSB
-     - fast_hot sample 26
+     - 0.048 LSB
+     - fast_hot sample 9
      - extracted array
      - cdac_linearity, 30 samples
    * - SNDR at 101/1024 fs, -1 dBFS (sndr)
      - 57 dB
-     - 59.02 dB
-     - fast_hot sample 22
+     - 59.42 dB
+     - fast_hot sample 21
      - model with the extracted array
      - model_sndr, 30 samples
    * - SNDR at typical, stretch (sndr_typical_stretch)
      - 59.5 dB
-     - 59.22 dB, missed
-     - typical sample 24
+     - 59.75 dB, met
+     - typical sample 21
      - model with the extracted array
      - model_sndr, 30 samples
    * - model code against transistor code (model_agreement)
      - ±1 LSB
-     - 0 LSB
-     - every corner
+     - 1 LSB
+     - slow_cold
      - model and schematic blocks, extracted array
      - model_codes
    * - failed checks of the register bench (sar_bench_failures)
@@ -437,19 +486,19 @@ loads.
      - sar_flow
    * - lowest lsb node while converting (lsb_node_low, project)
      - -0.1 V
-     - -0.078 V
+     - -0.039 V
      - fast_hot
      - schematic blocks, extracted array
      - adc_dc
    * - TG share of the time constant (tg_tau, project)
      - 0.4 ns
-     - 0.224 ns
+     - 0.242 ns
      - slow_cold
      - schematic
      - sampler_tracking
    * - TG time constant spread (tg_tau_spread, project)
      - 0.28 ns
-     - 0.200 ns
+     - 0.216 ns
      - slow_cold
      - schematic
      - sampler_tracking
@@ -465,34 +514,68 @@ loads.
      - slow_cold
      - schematic
      - bias_start
+   * - SNDR at nominal matching, every corner (sndr_nominal, project)
+     - 57 dB
+     - 59.88 dB
+     - fast_hot
+     - model with the extracted array
+     - model_sndr
+   * - largest boundary DNL at nominal matching (boundary_dnl_systematic,
+       project)
+     - 0.1 LSB
+     - 0.029 LSB
+     - fast_hot
+     - extracted array
+     - cdac_linearity
    * - largest boundary DNL, stretch (boundary_dnl_stretch, project)
      - 0.2 LSB
-     - 0.603 LSB, missed
-     - fast_hot sample 24
+     - 0.322 LSB, missed
+     - fast_hot sample 23
      - extracted array
      - cdac_linearity, 30 samples
    * - sawtooth of the drawn array, 30 samples (sawtooth_extracted, array configuration)
      - 0.2 LSB
-     - 0.037 LSB
-     - typical sample 26
+     - 0.021 LSB
+     - typical sample 9
+     - extracted array and lsb resets
+     - cdac_linearity of signoff/cdac.toml
+   * - \|INL\| at nominal matching, every corner (inl_nominal, array
+       configuration)
+     - 0.05 LSB
+     - 0.029 LSB
+     - fast_hot
+     - extracted array and lsb resets
+     - cdac_linearity of signoff/cdac.toml
+   * - largest DNL at nominal matching, every corner (dnl_nominal, array
+       configuration)
+     - 0.1 LSB
+     - 0.029 LSB
+     - fast_hot
      - extracted array and lsb resets
      - cdac_linearity of signoff/cdac.toml
    * - sawtooth at nominal matching, typical (array configuration)
      - 0.02 LSB
-     - 0.0023 LSB
+     - 0.0003 LSB
      - typical
      - extracted array and lsb resets
      - cdac_linearity of signoff/cdac.toml
    * - sawtooth at nominal matching, every corner (array configuration)
      - 0.05 LSB
-     - 0.0060 LSB
-     - slow_cold
+     - 0.028 LSB
+     - fast_hot
      - extracted array and lsb resets
      - cdac_linearity of signoff/cdac.toml
+   * - spread of the MSB units' coupling onto their own top plate
+       (unit_coupling_spread, array configuration)
+     - 0.02 fF
+     - 0.0062 fF
+     -
+     - extracted cdac_units
+     - unit_coupling of signoff/cdac.toml
    * - sawtooth of the unit-bridge array (array configuration)
      - at least 0.5 LSB
-     - 0.784 LSB
-     - fast_hot
+     - 1.066 LSB
+     - slow_cold
      - extracted unit-bridge array
      - cdac_unit_bridge_linearity
    * - metal over a MIM other than its own connection (array configuration)
@@ -503,37 +586,55 @@ loads.
      - scripts/layout_rules.py
 
 Every figure of this table comes from the clean-clone CI run of commit
-3884a6b (26.7 minutes of wall time on 8 cores), in which signoff/cuyo.toml
-and signoff/cdac.toml both end in SIGNOFF PASS. The two stretch rows that
-are missed gate nothing and stay listed in signoff/pending with their
-reasons.
+da0d096 (22.9 minutes of wall time on 8 cores), in which signoff/cuyo.toml
+and signoff/cdac.toml both end in SIGNOFF PASS. The boundary DNL stretch row
+is missed and gates nothing. It stays listed in signoff/pending, because the
+drawing leaves 0.029 LSB of it at nominal matching and the rest is the random
+mismatch of the 6 x 6 um units. The model agreement row is met at its limit,
+on the code error above.
 
 7. Linearity
 ============
 
 The INL and the sawtooth come from the bit weights of the extracted array,
 measured by AC in one ngspice session with the sampler, the preamp and the
-bias as its loads. The plot below sets the sized bridge beside a bridge of
-one unit on the same extracted array, at the typical corner with nominal
-matching. The sized bridge leaves 0.0023 LSB of sawtooth and the unit bridge
-0.793 LSB (`signoff sim signoff/cdac.toml cdac_linearity` and
-cdac_unit_bridge_linearity at typical with `--samples 0`, tree of commit
-b2d2662).
+bias as its loads. Every MSB unit of the array couples alike onto its own top
+plate (section 12), so at nominal matching the array leaves an INL of 0.012
+to 0.029 LSB and a largest DNL of 0.014 to 0.029 LSB over the corners, where
+the first release left ±0.27 LSB and 0.37 LSB. The plot below sets the sized
+bridge beside a bridge of one unit on the same extracted array, at the
+typical corner with nominal matching, with the sized bridge again on its own
+scale. The sized bridge leaves 0.0003 LSB of sawtooth and the unit bridge
+1.085 LSB (CI run of commit da0d096). The plot is drawn by
+scripts/plot_linearity.py from the weights of `signoff sim signoff/cdac.toml`
+at typical with `--samples 0`, cdac_linearity on the tree of commit 5cab8bd
+and cdac_unit_bridge_linearity on the tree of commit da0d096, whose arrays
+are the ones of that CI run.
 
 .. image:: inl_extracted_typical.png
    :alt: INL of the extracted array with the sized and the unit bridge
 
-The bridge is one cap_cmim of 6.380 x 6 um. Its width was solved from the
-extracted array by scripts/lsb_parasitic.py, which classes every capacitor on
-each lsb node by its other net, and Cp is 16.36 fF (the script on the
-extraction of commit b2d2662). Cp is over the 10 fF
-budget of the plan, because a vss shield around the LSB block was added to
-hold the sawtooth at the cap corners (signoff/pending, cdac_lsb_parasitic).
+The bridge is one cap_cmim of 6.60 x 5.93 um. scripts/lsb_parasitic.py, which
+classes every capacitor on each lsb node by its other net, solves its width
+at a length of 6 um as 6.52 um from the extracted array, with Cp at 26.1 fF
+and 1.56 fF from each lsb node to its own top plate (the script on the
+extraction of commit da0d096). The signed sawtooth at nominal matching then
+trimmed the area, with width and length traded in 10 nm steps. The cap
+corners move the sawtooth to -0.023 LSB at slow_cold and +0.028 LSB at
+fast_hot. Cp is over the 10 fF budget of the plan, because of the vss shield
+around the LSB block and the vss metal beside and under the LSB plates
+(signoff/pending, cdac_lsb_parasitic).
+
+Over 30 mismatch samples at each corner the largest boundary DNL is 0.299 to
+0.322 LSB, and 23 of the 90 samples are above the 0.2 LSB stretch row. At
+nominal matching the same figure is 0.004 to 0.029 LSB, so the rest is the
+random mismatch of the 6 x 6 um units, which the review of the plan (R6) put
+at one sample in four.
 
 The full transfer through the model gives the INL and DNL in this table,
 from the code histogram of a slow sine of 1048576 points at 102 % of full
-scale at each corner with nominal matching (`make model-full` on commit
-ee5ea95).
+scale at each corner with nominal matching and the model's noise (`make
+model-full` on commit da0d096).
 
 .. list-table::
    :header-rows: 1
@@ -545,23 +646,23 @@ ee5ea95).
      - \|INL\|
      - \|DNL\|
    * - typical
-     - 60.06 dB
-     - 80.1 dBc
-     - 9.85 bits
-     - 0.269 LSB
-     - 0.372 LSB
+     - 60.34 dB
+     - 84.5 dBc
+     - 9.90 bits
+     - 0.040 LSB
+     - 0.054 LSB
    * - slow_cold
-     - 60.27 dB
-     - 80.6 dBc
-     - 9.89 bits
-     - 0.241 LSB
-     - 0.324 LSB
+     - 60.53 dB
+     - 83.1 dBc
+     - 9.93 bits
+     - 0.049 LSB
+     - 0.051 LSB
    * - fast_hot
-     - 59.71 dB
-     - 79.4 dBc
-     - 9.79 bits
-     - 0.309 LSB
-     - 0.414 LSB
+     - 60.01 dB
+     - 86.3 dBc
+     - 9.84 bits
+     - 0.067 LSB
+     - 0.076 LSB
 
 SNDR, SFDR and ENOB in this table come from a 16384-point coherent sine at
 1613/16384 fs and -1 dBFS, with ENOB referred to full scale. They sit about
@@ -578,7 +679,7 @@ capacitance, and the memory of the top-plate reset. The comparator noise is
 an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices make no noise in a transient. The spectrum below is the model's
 at the worst corner, fast_hot, on a 16384-point record at -1 dBFS (`make
-model-full` on commit ee5ea95).
+model-full` on commit da0d096).
 
 .. image:: model_spectrum.png
    :alt: Model spectrum at fast_hot
@@ -587,7 +688,7 @@ The noise and distortion of the model are split by term in this table, as
 the rise of each term alone over ideal quantization on a 262144-point
 record, input-referred rms, against the budget of the plan. The figures are
 from model_sndr at each corner with nominal matching (`make model-full` on
-commit ee5ea95).
+commit da0d096).
 
 .. list-table::
    :header-rows: 1
@@ -605,40 +706,41 @@ commit ee5ea95).
    * - kT/C of both sides
      - 60 uV
      - 56 uV
-     - 46 uV
+     - 47 uV
      - 65 uV
    * - comparator (estimate from .noise)
      - 210 uV
-     - 192 uV
-     - 148 uV
-     - 238 uV
+     - 197 uV
+     - 151 uV
+     - 244 uV
    * - capacitor mismatch, nominal weights of the extracted array
      - 175 uV
-     - 153 uV
-     - 139 uV
-     - 170 uV
+     - 5 uV
+     - 14 uV
+     - 17 uV
    * - tracking
      - 100 uV
      - 9 uV
-     - 22 uV
+     - 24 uV
      - 2 uV
    * - top-plate reset memory
      -
-     - 5 uV
-     - 29 uV
-     - 1 uV
+     - 6 uV
+     - 31 uV
+     - 2 uV
    * - total
      - 590 uV
-     - 567 uV
-     - 550 uV
-     - 589 uV
+     - 548 uV
+     - 534 uV
+     - 568 uV
 
 The comparator term is the estimate of section 9 referred to the input
-through the sampled gain of 0.75 to 0.77. The mismatch term holds the
-extracted array's weights at nominal matching, whose systematic INL of 0.24
-to 0.31 LSB is larger than the plan's random 0.1 LSB rms and takes the place
-of most of its share. fast_hot spends the most, at 589 uV against the
-plan's 590 uV, because its comparator noise is the highest.
+through the sampled gain of 0.73 to 0.75. The mismatch term holds the
+extracted array's weights at nominal matching, whose INL of 0.01 to 0.03 LSB
+leaves a few uV where the first release's systematic 0.24 to 0.31 LSB took
+139 to 170 uV. The random mismatch of the units is not in this table; it is
+what the 30 samples of the SNDR rows add. fast_hot spends the most, at 568 uV
+against the plan's 590 uV, because its comparator noise is the highest.
 
 The memory term is e[n] = alpha (x[n] - x[n-1]), with alpha from the
 top_memory bench, which steps the DAC state of a previous code to a new
@@ -656,10 +758,17 @@ takes the time constant of the P-side bit 9 TG for every TG
 =============
 
 The comparator is a PMOS preamplifier with rppd loads ahead of a
-PMOS-input StrongARM latch and an NOR SR latch. Its offset is untrimmed. The
-noise estimate in this table comes from `signoff sim signoff/cuyo.toml
-comp_noise` at each corner on the tree of commit efc0679, because no row
-uses comp_noise and CI does not run it. The offset comes from the CI run.
+PMOS-input StrongARM latch and an NOR SR latch. Its offset is untrimmed.
+Offset and noise are referred to the preamp input in this table and in the
+offset rows, and to the converter's input they are larger by the inverse of
+the sampled gain, the ratio of the top-plate difference to the input
+difference, which is 0.74 at typical, 0.75 at slow_cold and 0.73 at
+fast_hot. The noise estimate at the preamp input comes from `signoff sim
+signoff/cuyo.toml comp_noise` at each corner on the tree of commit efc0679,
+because no row uses comp_noise and CI does not run it, and the model's own
+estimate in `make model-full` on commit da0d096 gives the same 113, 145 and
+177 uV. The offset comes from the CI run of commit da0d096, and the sampled
+gain from the extracted array's weights in `make model-full` on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -669,29 +778,37 @@ uses comp_noise and CI does not run it. The offset comes from the CI run.
      - t_int
      - preamp noise
      - latch noise at the preamp input
-     - total noise
-     - offset, \|mean\| + 3 sigma
+     - total noise at the preamp input
+     - total noise at the converter's input
+     - offset at the preamp input, \|mean\| + 3 sigma
+     - offset at the converter's input
    * - typical
      - 5.37
      - 0.47 ns
      - 130 uV
      - 64 uV
      - 145 uV
+     - 196 uV
      - 1.28 mV
+     - 1.72 mV
    * - slow_cold
      - 6.18
      - 0.68 ns
      - 104 uV
      - 43 uV
      - 113 uV
+     - 150 uV
      - 1.10 mV
+     - 1.46 mV
    * - fast_hot
      - 4.79
      - 0.32 ns
      - 153 uV
      - 87 uV
      - 177 uV
+     - 243 uV
      - 1.75 mV
+     - 2.41 mV
 
 The preamp's output noise from 1 kHz to 100 GHz is divided by its gain. The
 StrongARM input pair is held at its mid-integration operating point and its
@@ -709,8 +826,8 @@ the register simulated as the kit's standard cells from the routed netlist
 of the flow, clock tree included. The row's figure comes from adc_power at
 the typical corner. The split by block at every corner in this table comes
 from benches/adc_power_blocks.sp, which runs the product's top level with a
-sensed supply for each block (`make power-blocks` on commit 45037f0). The
-reference charge is counted at vref.
+sensed supply for each block (`make power-blocks` on commit 00676b7, with
+the redrawn array). The reference charge is counted at vref.
 
 .. list-table::
    :header-rows: 1
@@ -733,29 +850,29 @@ reference charge is counted at vref.
      - 53.9 uW
    * - latch, SR latch and clock buffer
      - 40 uW
-     - 16.6 uW
-     - 13.8 uW
-     - 23.2 uW
+     - 17.6 uW
+     - 13.7 uW
+     - 25.4 uW
    * - CDAC drivers (vdd)
      - 60 uW
      - 7.2 uW
      - 6.1 uW
-     - 9.3 uW
+     - 9.4 uW
    * - reference charge through the drivers (vref)
      -
-     - 30.3 uW
-     - 32.5 uW
-     - 28.2 uW
+     - 33.1 uW
+     - 35.2 uW
+     - 30.9 uW
    * - sampler drivers
      - 30 uW
-     - 8.0 uW
-     - 6.8 uW
-     - 9.6 uW
+     - 8.1 uW
+     - 6.9 uW
+     - 9.7 uW
    * - SAR register, routed standard cells
      - 60 uW
      - 114.8 uW
-     - 99.7 uW
-     - 137.5 uW
+     - 99.5 uW
+     - 137.4 uW
    * - reserve
      - 205 uW
      -
@@ -763,25 +880,30 @@ reference charge is counted at vref.
      -
    * - total
      - 600 uW
-     - 378.5 uW
-     - 320.8 uW
-     - 455.7 uW
+     - 382.4 uW
+     - 323.3 uW
+     - 460.7 uW
 
 The blocks add up to the supply and reference sources' own total at every
-corner. At typical the split run reads 378.5 uW against 377.6 uW in
-adc_power of the CI run, because its shunts draw a little and its steps fall
-differently. The register takes about twice its budget line, because its
-clock tree of nine sg13g2_buf_8 draws about 60 uW at 64 MHz. The total stays
-within the 600 uW row with 222 uW to spare, out of the plan's reserve.
+corner. At typical the split run reads 382.4 uW against 381.6 uW in
+adc_power of the CI run of commit da0d096, because its shunts and its
+minimum conductance draw a little and its steps fall differently. The
+register takes about twice its budget line, because its clock tree of nine
+sg13g2_buf_8 draws about 60 uW at 64 MHz. The total stays within the 600 uW
+row with 218 uW to spare at typical and 139 uW at fast_hot, out of the
+plan's reserve. The three corners ran side by side on 8 cores and took 5 to
+7 minutes each.
 
 11. Crossings
 =============
 
 The shortest bench of each block and adc_dc were run once at the three
 crossings of the specification's ranges that the sign-off corners leave out
-(`make crossings` on commit ee5ea95, outside CI). Their main figures are
-listed in this table, and doc/crossings.md holds every figure of the run.
-Every block works at every crossing and every row holds, except the
+(`make crossings` on commit da0d096, outside CI, with its table written by
+scripts/crossings_table.py of commit efeb92c, which reads a bench's summary
+at nominal matching beside its summary over samples). Their main figures
+are listed in this table, and doc/crossings.md holds every figure of the
+run. Every block works at every crossing and every row holds, except the
 boundary DNL stretch row, which is missed at the sign-off corners too.
 
 .. list-table::
@@ -803,36 +925,41 @@ boundary DNL stretch row, which is missed at the sign-off corners too.
      - 1.96 ns
      - 2.82 ns
      - 1.67 ns
-   * - comparator noise (estimate)
+   * - comparator noise at the preamp input (estimate)
      -
      - 191 uV
      - 121 uV
      - 165 uV
    * - \|INL\|, 30 samples
      - 1 LSB
-     - 0.402 LSB
-     - 0.392 LSB
-     - 0.348 LSB
+     - 0.226 LSB
+     - 0.229 LSB
+     - 0.224 LSB
    * - sawtooth, 30 samples
      - 0.2 LSB
-     - 0.043 LSB
-     - 0.041 LSB
-     - 0.038 LSB
-   * - boundary DNL (stretch)
+     - 0.048 LSB
+     - 0.049 LSB
+     - 0.044 LSB
+   * - boundary DNL at nominal matching
+     - 0.1 LSB
+     - 0.029 LSB
+     - 0.029 LSB
+     - 0.080 LSB
+   * - boundary DNL, 30 samples (stretch)
      - 0.2 LSB
-     - 0.603 LSB, missed
-     - 0.601 LSB, missed
-     - 0.528 LSB, missed
+     - 0.322 LSB, missed
+     - 0.300 LSB, missed
+     - 0.375 LSB, missed
    * - TG time constant
      - 0.4 ns
-     - 0.093 ns
-     - 0.193 ns
-     - 0.092 ns
+     - 0.102 ns
+     - 0.211 ns
+     - 0.099 ns
    * - TG time constant spread
      - 0.28 ns
+     - 0.068 ns
+     - 0.188 ns
      - 0.063 ns
-     - 0.172 ns
-     - 0.059 ns
    * - code error, eight DC inputs
      - 2 LSB
      - 0 LSB
@@ -840,22 +967,106 @@ boundary DNL stretch row, which is missed at the sign-off corners too.
      - 0 LSB
    * - lowest lsb node while converting
      - -0.1 V
-     - -0.068 V
-     - -0.051 V
-     - -0.084 V
+     - -0.035 V
+     - -0.031 V
+     - -0.043 V
+
+The boundary DNL at nominal matching is highest at fast_slow_passives, where
+the MIMs sit at their high corner and the devices at their fast one. adc_dc
+took 345 to 382 s at the crossings, three runs of it beside the other
+benches on 8 cores.
 
 12. Layout
 ==========
 
 The capacitor array is drawn by layout/cdac.tcl in Magic, both sides in one
 15 x 15 common-centroid matrix at a 10.6 um pitch with a ring of grounded
-dummies, 155.6 x 186.4 um (29004 um2 in the CI run). The N side is the point image of the P side about
+dummies, 155.6 x 188.4 um. The N side is the point image of the P side about
 the centre, and the LSB segments with their bridges sit at the centre. The
 lsb reset (layout/lsb_reset.tcl) is a cell of its own at each lsb pin, so the
-route from the array to the switch is extracted. In the CI run both arrays
-and the lsb reset pass the kit's DRC deck and LVS, and the lsb reset covers
-11.8 um2. The picture is drawn by scripts/layout_png.py from the GDS of
-commit 2be172f (`make doc/cdac_layout.png`).
+route from the array to the switch is extracted.
+
+Every MSB and E unit couples alike onto its top plate. Each carries the same
+TopMetal1 across its four Metal5 rims, a 1.64 um strap to a neighbour of its
+own top plate or a 2.29 um stub ending 3.72 um from its centre, and the
+units' TopMetal1 patches are narrowed to 2.6 um. A vss Metal5 grid in every
+gap stops each plate's fringe onto TopMetal1 beyond its rim, so a strap and a
+stub add the same coupling. The site above each bridge and the top-plate
+exit of the ring hold top-tied units, with both plates on the top plate, so
+every unit has a full unit on each side. The bottom-plate tracks run on
+Metal3 under the plates, with vss Metal4 over every gap between rows, along
+every row and over each top-tied site, and the buses run on Metal2 beyond the
+ring, under a vss Metal4 shield where the top plate leaves. One track slot a
+side is kept free for another bottom-plate net. The LSB block is ringed by a
+vss TopMetal1 shield 0.6 um outside its MIMs.
+
+The cell cdac_units is the same drawing with each MSB and E unit's plate and
+track on nets of their own. Its extraction gives each unit's coupling onto
+its own top plate, which scripts/lsb_parasitic.py prints split into the
+plate's rim, the unit's track and its share of its bus. The result by bit is
+listed in this table for both sides, from the bench unit_coupling in the CI
+run of commit da0d096, beside the mean a unit coupled in the first release,
+from the review of that release. The tracks and buses couple less than
+0.00005 fF a unit onto the top plates, and a unit beside the other side's
+stubs couples at most 0.005 fF onto the other top plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - units
+     - mean
+     - lowest
+     - highest
+     - first release, mean
+   * - 9
+     - 64
+     - 0.5641 fF
+     - 0.5599 fF
+     - 0.5654 fF
+     - 1.040 fF
+   * - 8
+     - 32
+     - 0.5643 fF
+     - 0.5616 fF
+     - 0.5662 fF
+     -
+   * - 7
+     - 16
+     - 0.5642 fF
+     - 0.5620 fF
+     - 0.5662 fF
+     - 1.008 fF
+   * - 6
+     - 8
+     - 0.5643 fF
+     - 0.5637 fF
+     - 0.5654 fF
+     -
+   * - 5
+     - 4
+     - 0.5645 fF
+     - 0.5637 fF
+     - 0.5654 fF
+     - 1.263 fF
+   * - 4
+     - 2
+     - 0.5654 fF
+     - 0.5654 fF
+     - 0.5654 fF
+     -
+   * - E
+     - 2
+     - 0.5620 fF
+     - 0.5620 fF
+     - 0.5620 fF
+     -
+
+The spread over the 126 MSB units is 0.0062 fF against the 0.02 fF of the
+row unit_coupling_spread. In the same CI run all four cells pass the kit's
+DRC deck and LVS, the array covers 155.6 x 188.4 um (29315 um2) and the lsb
+reset 11.8 um2. The picture is drawn by scripts/layout_png.py from the GDS
+of commit da0d096 (`make doc/cdac_layout.png`).
 
 .. image:: cdac_layout.png
    :alt: Layout of the capacitor array
@@ -948,8 +1159,8 @@ close at the falling edge after it (doc/failures.rst, note 4.1).
 ====================
 
 The figures of merit and the margin of each binding row are recorded as
-goals without bounds in signoff/cuyo.toml. Their values in the CI run are
-listed in this table. A margin is positive where the row is met.
+goals without bounds in signoff/cuyo.toml and signoff/cdac.toml. Their
+values in the CI run of commit da0d096 are listed in this table. A margin is positive where the row is met.
 
 .. list-table::
    :header-rows: 1
@@ -959,31 +1170,31 @@ listed in this table. A margin is positive where the row is met.
      - value
      - unit
    * - Walden figure of merit, P / (2^ENOB fs), from the power and SNDR rows
-     - 129
+     - 125
      - fJ per step
    * - ENOB from the worst SNDR row at -1 dBFS
-     - 9.51
+     - 9.58
      - bits
    * - margin of the power row
-     - 222
+     - 218
      - uW
    * - margin of the INL row
-     - 0.598
+     - 0.775
      - LSB
    * - margin of the sawtooth row
-     - 0.157
+     - 0.152
      - LSB
    * - margin of the SNDR row
-     - 2.02
+     - 2.42
      - dB
    * - margin of the comparator offset row
      - 3.25
      - mV
-   * - margin of the code rows
-     - 2
+   * - margin of the code rows, typical and every corner
+     - 2 and 1
      - LSB
    * - margin of the model agreement row
-     - 1
+     - 0
      - LSB
    * - margin of the register's slack, slow and fast
      - 0.202 and 0.192
@@ -992,10 +1203,10 @@ listed in this table. A margin is positive where the row is met.
      - 0, 0 and 0
      - count
    * - margin of the lowest lsb node
-     - 0.022
+     - 0.061
      - V
    * - margin of the TG time constant and its spread
-     - 0.176 and 0.080
+     - 0.158 and 0.064
      - ns
    * - margin of the comparator decision
      - 3.97
@@ -1003,11 +1214,15 @@ listed in this table. A margin is positive where the row is met.
    * - margin of the bias settling
      - 1055
      - ns
+   * - margin of the sawtooth of the drawn array (signoff/cdac.toml)
+     - 0.179
+     - LSB
 
 The ENOB of the figure of merit is taken from the worst SNDR of 90 mismatch
 samples at -1 dBFS, without the 1 dB to full scale. The lowest margin is that
-of the lsb node, 22 mV above the -0.1 V at which an lsb reset switch would
-start to conduct.
+of the model agreement, which is met at its limit on the one code that
+slow_cold reads low (section 5). The lsb node now stays 61 mV above the
+-0.1 V at which an lsb reset switch would start to conduct.
 
 15. Runs
 ========
@@ -1023,77 +1238,115 @@ named by the commit of the tree it ran on.
      - commit
      - figures
    * - clean-clone CI, `.ci/run` with an empty HOME
-     - 3884a6b
+     - da0d096
      - every row of sections 5 and 6, the goals, the register and flow
-       figures, the bench times below
+       figures, the coupling of the units, the bench times below
    * - `make model-full`
-     - ee5ea95
-     - long-record SNDR, SFDR, INL and DNL, the noise shares, the spectrum
-       (drawn by scripts/plot_spectrum.py)
+     - da0d096
+     - long-record SNDR, SFDR, INL and DNL, the noise shares, the sampled
+       gain, the spectrum (drawn by scripts/plot_spectrum.py)
+   * - clean-clone CI, `.ci/run` with an empty HOME
+     - 23ab366
+     - power, INL, sawtooth, SNDR, model agreement, the stretch rows, the
+       figures of merit and the planted faults' figures, each the same as in
+       the run of da0d096 (these were compared, not every figure), and the
+       bench times below
    * - `make power-blocks`
-     - 45037f0
+     - 00676b7
      - power by block at each corner
    * - `signoff sim signoff/cuyo.toml comp_noise` at each corner
      - efc0679
      - preamp gain, t_int and the parts of the comparator noise
-   * - `signoff sim signoff/cdac.toml` for both arrays at typical, nominal
+   * - `signoff sim signoff/cdac.toml` cdac_linearity at typical, nominal
        matching
-     - b2d2662
-     - the INL plot of section 7
+     - 5cab8bd
+     - the sized bridge in the INL plot of section 7
+   * - `signoff sim signoff/cdac.toml` cdac_unit_bridge_linearity at
+       typical, nominal matching
+     - da0d096
+     - the unit bridge in the INL plot of section 7
+   * - `scripts/lsb_parasitic.py` on the extraction of the array
+     - da0d096
+     - Cp, the lsb node's classes and the bridge width of section 7
    * - adc_dc at slow_cold with 0.9 ns of register delay, in a copy
      - 254701c
      - the timing check of section 12
-   * - `make crossings`
-     - ee5ea95
+   * - `make crossings`, its table by scripts/crossings_table.py of
+       commit efeb92c
+     - da0d096
      - section 11
 
-Each bench's time for one run on one thread in the CI run, read from the
-file times of its run folders while the other runs shared the 8 cores, is
-listed in this table with its budget. CI took 1602 s of wall time and 103
-minutes of CPU time. Of the sign-off of signoff/cuyo.toml, the rows took
-719 s and the three planted faults 752 s, most of it the 90 model_sndr runs
-that the TG fault repeats.
+Each bench's time for one run on one thread in two clean-clone CI runs,
+read from the file times of its run folders while the other runs shared the
+8 cores, is listed in this table with its budget. The decks of these benches
+are the same in both commits. The run of da0d096 took 1372 s of wall time,
+of which the rows of signoff/cuyo.toml took 914 s, its three planted faults
+317 s and signoff/cdac.toml about 30 s. The run of 23ab366 took 852 s, of
+which 579 s, 178 s and about 15 s. With the decks the same, the difference
+lies in the machine and its load at the time, so adc_dc and adc_power stay
+on the pending list until they keep within budget on a loaded machine.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - one run
+     - one run, CI of da0d096
+     - one run, CI of 23ab366
      - budget
    * - adc_dc
-     - 294 to 309 s
+     - 366 to 397 s, over its budget
+     - 234 to 240 s
      - 5 min
    * - adc_power
-     - 438 s
+     - 507 s, over its budget
+     - 388 s
      - 8 min
    * - model_codes
-     - 260 to 272 s
+     - 326 to 357 s
+     - 226 to 237 s
      - 6 min
    * - comp_offset
-     - 5 to 7 s a sample
+     - 5 to 11 s a sample
+     - 3 to 6 s a sample
      - 10 s
    * - comp_decision
-     - 3 to 4 s
+     - 3 to 5 s
+     - 2 s
      - 10 s
    * - cdac_linearity
-     - 1 to 3 s a sample
+     - 1 to 4 s a sample
+     - 0 to 2 s a sample
      - 10 s
    * - sampler_tracking
-     - 4 to 5 s
+     - 5 to 7 s
+     - 4 s
      - 10 s
    * - bias_start
+     - 2 to 3 s
      - 2 s
      - 10 s
    * - model_sndr
-     - 15 to 23 s a sample
+     - 16 to 29 s a sample
+     - 10 to 17 s a sample
      - 30 s
    * - sar_bench
      - 2 s
+     - 1 s
      - 30 s
    * - sar_flow
-     - 78 s for the flow in the build, 3 s for the corner timing in the run
+     - 2 s for the corner timing in the run
+     - 2 s
      - 5 min
+   * - unit_coupling (signoff/cdac.toml)
+     - under 1 s
+     - under 1 s
+     - 10 s
 
-adc_power grew from 252 s to 438 s when it took the routed register with its
-clock tree (224 cells against 142). model_sndr grew from 6 to 14 s to 15 to
-23 s a sample with the memory bench and the noise shares.
+adc_dc and adc_power ran over their budgets of the plan in this run, where
+the previous release's CI took 294 to 309 s and 438 s. Run side by side at
+typical with four other runs, adc_dc on the first release's array took
+7.4 minutes and on the redrawn one 8.0 minutes, so about 8 % comes from the
+redrawn array, whose units carry 7 to 9 fF more each from their bottom
+plates to the vss grid and shields, and the rest from the load on the machine in this run. The SNDR at
+nominal matching is a row of its own, which the planted TG slip now aims at
+with 3 model runs in place of the 90 of the sndr row.

@@ -246,3 +246,239 @@ unknown flops, the cosimulation wrapper's port order, the flow's loads and
 slacks, the comparator's load on comp, the signs of the memory, tracking and
 comparator noise terms, the method of the noise shares, and both planted
 faults, each caught for the reason it was written for.
+
+5. Review of the first release
+==============================
+
+The first release, with every binding row met and the array drawn and
+extracted, was reviewed against the specification and the plan by reading
+every SPICE block and bench, by hand calculation and by a few short runs. The
+runs were two at typical, LVS and extraction of the array with every extracted
+capacitor on the top and bottom plates classified by its other net (variants
+of the drawing were extracted without DRC), and a probe of the whole converter
+at three corners with vref through 0.3 ohm and 1.5 nH. No requirement was
+eased. X1 and X2 are fixed by the redrawn array of section 9.1 of the plan,
+and A1 to A5 are left to later steps of section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - A TopMetal1 strap across one of a unit's 0.6 um Metal5 rims adds about
+       0.17 fF onto the top plate, and a unit had two to four such straps
+       according to its neighbours. Bit 5 coupled 1.263 fF a unit and bit 7
+       1.008 fF, against a mean of 1.051 fF. With the tracks of X2 this left
+       ±0.27 LSB of INL and 0.37 LSB of DNL (codes 383 to 384) at nominal
+       matching, against the 0.05 LSB aim of section 7 of the plan, and most
+       of the 0.603 LSB on the boundary DNL stretch row.
+     - high
+     - The array is redrawn (layout/cdac.tcl). Every MSB and E unit carries
+       the same TopMetal1 across its four Metal5 rims. Where the neighbour is
+       a unit of the same top plate this is a 1.64 um strap, and elsewhere a
+       2.29 um stub that ends 3.72 um from the unit's centre and extracts the
+       same coupling. A vss Metal5 grid in every gap, 0.24 um from the
+       bridge's plate, stops each plate's fringe onto TopMetal1 over the gap,
+       which lets a stub that short match a strap. Each unit's TopMetal1
+       patch is narrowed to 2.6 um (cap_surround of 1.7 um in the generator),
+       so that the vss shield of the LSB block keeps 0.6 um from the LSB
+       MIMs and 1.64 um from the stubs outside. The site above each bridge
+       and each top-plate exit of the dummy ring hold top-tied units, with
+       both plates on the top plate, so every neighbour of a unit is a full
+       unit.
+     - inl_nominal (INL within 0.05 LSB) and dnl_nominal (largest DNL within
+       0.1 LSB) of signoff/cdac.toml, at nominal matching at every corner on
+       the extracted array, 0.029 and 0.029 LSB worst at fast_hot in the CI
+       run of commit da0d096. unit_coupling_spread (at most 0.02 fF) from the
+       bench unit_coupling, which runs scripts/lsb_parasitic.py --units on
+       the extraction of the cell cdac_units, the same drawing with each MSB
+       and E unit's plate and track on nets of their own, 0.0062 fF in that
+       run.
+   * - X2
+     - Bottom-plate tracks in the slots from -1.35 to +1.15 um ran under the
+       3 um TopMetal1 straps in every gap between rows, with 0.05 to 0.11 fF
+       a gap. A track's length followed the row of its bit's lowest unit in
+       the column, so the coupling ranged from 0.014 fF a unit (E) to
+       0.226 fF (bit 5). This broke the rule of section 7 of the plan that no
+       top-plate strap runs along a bottom-plate route.
+     - high
+     - The bottom-plate tracks are moved to Metal3 and the buses to Metal2.
+       A vss Metal4 shield lies over the tracks in every gap between rows and
+       reaches 0.2 um under the plates. A Metal4 band runs along every row
+       under the arms that cross the gaps between columns, Metal4 covers each
+       top-tied site, and a 17 um Metal4 shield lies under the top-plate exit
+       across the bus strip, because extraction coupled the outermost track
+       of a column sideways to TopMetal1 over the next gap and the buses to
+       the exit. One track slot a side is kept free for the redundant trial
+       of section 9.2 of the plan.
+     - The same rows and bench as X1. In the CI run of commit da0d096 every
+       unit's track and share of its bus couple less than 0.00005 fF onto
+       its top plate.
+   * - A1
+     - The 21.7 pF of on-chip decoupling behind 1 nH rings near 1.1 GHz with
+       a Q near 23 once the bench's 10 ohm is taken away. With vref through
+       0.3 ohm and 1.5 nH, the probe at slow_cold read vref up to 3.2 mV off
+       at the first decisions (0.23 mV with 10 ohm), about 0.6 LSB at the top
+       plates at the second trial. The eight DC inputs still converted
+       exactly.
+     - high
+     - Every whole-converter bench feeds its supplies through package models,
+       and vref gets a damped decoupling bank on chip, sized against the
+       redundancy of the eleventh trial.
+     - Not built yet. Left to the package step (section 9.3 of the plan),
+       with the redundancy of section 9.2. To be covered by a bench printing
+       the vref error at each decision instant at every corner, and by adc_dc
+       under package models.
+   * - A2
+     - The model's tracking term takes the TGs' share of the time constant
+       alone. The 500 ohm source drives 1.3 to 2.2 pF of TG capacitance that
+       moves with the input, and its share varies by about 0.11 ns over the
+       input range at typical against 0.017 ns for the TGs, about 43 uV of
+       distortion against 8 uV.
+     - medium
+     - The model takes the time constant of the whole input path, source and
+       TGs, and a row of the project holds that path's spread.
+     - Not built yet. Left to the package step (section 9.3 of the plan). To
+       be covered by sampler_tracking on the whole path and by the tracking
+       share of model_sndr.
+   * - A3
+     - The supplies have no decoupling, and the register shares the analog
+       supply. The clock tree's 0.65 pF switches at the falling edge, the
+       latch's decision instant, through the analog vss, which is also the
+       DAC's low level and the return of the preamp's loads.
+     - medium
+     - The register gets supply pins of its own (vdd_d and vss_d) with damped
+       decoupling, and the analog vdd gets MOS decoupling on chip.
+     - Not built yet. Left to the package step (section 9.3 of the plan). To
+       be covered by adc_dc and adc_power under package models, and by the
+       register's timing on the packaged supply.
+   * - A4
+     - With 0.2 V of overdrive at slow_cold the 2 um reset NMOS settles the
+       top plate only to about e^-7.8 in 55 ns. A time constant 25 % longer
+       would account for the 350 uV that one whole-converter run read,
+       against 79 uV from the memory bench.
+     - low
+     - The reset NMOS is widened to about 4 um, and its leakage at fast_hot
+       is checked again at ±0.88 V.
+     - Not built yet. Left to the package step (section 9.3 of the plan). To
+       be covered by the memory bench and the whole converter at slow_cold,
+       and by adc_dc at ±0.88 V at fast_hot.
+   * - A5
+     - The tail node follows the lower top plate and kicks the tail's gate,
+       which sits on a 15 uA diode with a time constant of about 6 to 7 ns.
+       After an MSB step top_n - top_p moved by 0.32 mV between 7.7 and
+       15.4 ns.
+     - low
+     - vbp is decoupled to vdd.
+     - Not built yet. Left to the package step (section 9.3 of the plan). To
+       be covered by a bench reading the top-plate difference at the decision
+       instant after a full-scale trial.
+
+The same review found the comparator noise bench fair to conservative, and
+the weight bench, kT/C, the sampled gain and the memory term consistent with
+the circuit. The offset bench was found complete in its mismatch sources and
+the drivers' break-before-make sound. Note that the datasheet gives the
+comparator's offset and noise at the preamp input, where they are 1.3 times
+smaller than at the converter's input.
+
+6. Review of the second-release plan
+====================================
+
+Section 9 of the plan was reviewed before design against the specification,
+the whole plan and the first release, by reading and hand calculation only.
+Its five findings changed the plan as listed below, and no requirement was
+eased. None of the fixes is built yet, and each is left to the step of
+section 9 named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - At a quarter of the current the preamp's output time
+       constant grows to about 2 ns. With an input of 759.5 LSB at
+       slow_cold, b9 leaves 0.35 V on the top plates, beyond the preamp's
+       linear ±0.11 V, and b8's residue is -0.5 LSB. An equaliser released
+       1 ns after the rising edge leaves about 3 LSB of the previous decision
+       at b8's decision instant (5 LSB without one), against ±8 LSB of
+       redundancy of which vref takes half. b4 after r keeps 0.1 to 0.2 LSB,
+       which moves every 16-code boundary, and no bench sees it.
+     - high
+     - The equaliser is held until the drivers' large step is over, timed
+       from their own enable (about 3.5 to 4 ns at slow_cold), and the tail
+       current is chosen against that memory. comp_decision gains an
+       overload case held as a row, and the model gains a comparator memory
+       term.
+     - Not built yet. Left to the comparator-noise and power step (section
+       9.4 of the plan). To be covered by the overload row of comp_decision
+       at every corner and by model_sndr with the memory term.
+   * - F2
+     - The preamp's noise over 1 kHz to 100 GHz is kT/C-like and does not
+       depend on its current, and the latch's part is divided by an unchanged
+       gain, so about 145 uV stays at the preamp input. The offset limit lets
+       the pair shrink to a sampled gain of about 0.89 at best, which still
+       gives at least 163 uV at the converter's input.
+     - medium
+     - Explicit capacitance on the preamp's outputs brings its own noise to
+       about 117 uV with about a third of the current, and comp_noise is held
+       at the converter's input as a row.
+     - Not built yet. Left to the comparator-noise and power step (section
+       9.4 of the plan). To be covered by the comp_noise row at every corner
+       and by the comparator share of model_sndr.
+   * - F3
+     - The register draws about 0.5 pC in 0.2 ns at a rising edge. On 1 to
+       2 pF of its own capacitance behind 1.5 nH its supply drops by 0.25 to
+       0.5 V and rings at about 2.4 GHz for most of a cycle, which slows the
+       0.80 ns outputs to 1.1 to 1.2 ns against their 1 ns. Static timing
+       cannot see this.
+     - medium
+     - 20 to 30 pF of damped decoupling on vdd_d is placed beside the cell
+       rows, because the kit's decap cells break M1.b. The register's output
+       timing at the slow corner is shown on the packaged supply.
+     - Not built yet. Left to the package step (section 9.3 of the plan). To
+       be covered by adc_power and the register's timing under package
+       models.
+   * - F4
+     - A decoupled one-branch vbp needs 100 to 180 ns a pF to wake, and vcm
+       (80 kOhm on 7.5 pF) about 600 ns, against 250 ns of idle time at
+       2 MS/s. If the rate modes switched them off, b9 and b8 would be
+       decided on a half-biased preamp.
+     - medium
+     - In the rate modes only the preamp's tail is gated, and it is woken at
+       the sampling instant. The reference, vbp and vcm stay on, and
+       everything is off only in power-down, whose wake-up time is a row.
+     - Not built yet. Left to the step of drawn blocks and modes (section
+       9.5 of the plan). To be covered by the codes and power of the rate
+       mode at each rate and by the wake-up row.
+   * - F5
+     - With the levels of b9 to r raised by 8 LSB, the MSB carries move to
+       the codes 16m + 7 (503 to 504, 759 to 760). A boundary DNL taken at
+       16m - 1 alone would print 0.05 to 0.1 LSB while the DNL at the
+       carries stays near 0.3 LSB, worst of 30 samples.
+     - low
+     - The boundary DNL is taken at both 16m - 1 and 16m + 7, and the
+       largest DNL anywhere is printed beside it. The sawtooth stays at
+       16m - 1.
+     - Not built yet. Left to the redundant-trial step (section 9.2 of the
+       plan). To be covered by a model test with weights where b9 differs
+       from the sum of the rest.
+
+The review found these cases to hold: the redundant levels and the range of
+the code, bit 3 held through the bridge with T and E unchanged, the lsb nodes
+during the redundant trials, the adder's timing, the windows with a trial in
+cycle 15, reset in mid-conversion and power-up, the size of the vref bank
+(about 65 to 90 pF of MOS capacitors, under the existing MIM bank), the
+leakage of the wider reset, the preamp's headroom and gain at slow_cold, the
+equaliser against the latch's evaluation, the power estimate of about
+190 uW, the 1 ns outputs under static timing with a smaller clock tree, and
+clock gating with valid left ungated.

@@ -104,6 +104,15 @@ the same trap is not walked into twice.
    relative tolerance of 1e-4 did not help. The power-split bench now puts
    1 Tohm from every node to ground, which lets gmin stepping finish.
 
+2.8 Power split stopped at fast_hot with the redrawn array
+   With the array redrawn (commit da0d096), make power-blocks stopped at
+   fast_hot after 623 ns of the transient, its step cut to 6e-22 s on node
+   clk. A run with maxord=2 and one with the gear method stopped at the same
+   time. A run with a minimum conductance of 1e-11 S, ten times ngspice's
+   default, finished; adc_power of CI, without the shunts, ran through at
+   every corner. The power-split bench now sets gmin=1e-11, which draws
+   about 12 pA a junction.
+
 3. Layout and extraction
 ========================
 
@@ -163,6 +172,61 @@ the same trap is not walked into twice.
    reset came without its route and with no drain area. The reset cells now
    sit beside the sampler at the top level, on its reset_n port, and both
    benches read 0.0022 to 0.0023 LSB.
+
+3.9 Tracks shorted to vss by the inner dummies' line
+   The first redraw moved the bottom-plate tracks to Metal3, where the
+   Metal3 line that tied the inner dummies to the ring under row 0 already
+   lay, and LVS reported vss shorted to bp9, bp8, bp7 and their images. The
+   inner dummies now reach vss through the Metal4 strip under the centre
+   site.
+
+3.10 Stubs matched on Magic's own cells, not on the GDS
+   Stubs were first sized in small test cells extracted straight from
+   Magic's generated cells, where a strap and a 3.39 um stub added the
+   same 0.088 fF to a unit. In the array extracted from its GDS, which is
+   how signoff extracts, each stub added 0.031 fF more than a strap, because
+   the MIM's own fringe to its plate is 0.48 fF in the first extraction and
+   0.058 fF in the second. Every later trial went through the GDS.
+
+3.11 Tracks seen sideways under the arms
+   With Metal4 over every gap between rows, the classification still read
+   up to 0.07 fF from a unit's track onto the top plate. Only the outermost
+   track of a column coupled, sideways through the gap between columns to
+   the TopMetal1 arms crossing it, and the buses coupled the same way to the
+   top-plate exit. A Metal4 band along every row and a 17 um Metal4 shield
+   under the exit took both to zero.
+
+3.12 LSB shield against the LSB MIMs
+   The shield moved out to leave the stubs their length touched the LSB
+   MIMs, and the kit's deck reported 32 MIM.e errors (TopMetal1 0.6 um from a
+   MIM) in each array. The shield keeps 0.6 um from the LSB MIMs, so the stubs
+   end 3.72 um from their unit's centre, 0.12 um past the rim.
+
+3.13 Notches beside stubs wider than the patch
+   The short stubs matched a strap only at 3.56 um, wider than the 2.6 um
+   patch, and the ledge beside each strap gave 176 TM1.b errors. A pad as
+   wide as the stub removed them, but then the pad's edges beside each strap
+   added coupling that no stub could follow (0.006 to 0.014 fF a stub). A vss
+   Metal5 grid in every gap now stops each plate's fringe onto TopMetal1
+   over the gap, a 2.29 um stub matches a strap, and the spread over the MSB
+   units fell to 0.0044 fF (0.0062 fF with the bridge and the grid as
+   finally drawn).
+
+3.14 Top-tied units with Metal5 on vss loaded the top plates
+   The sites above the bridges and at the top-plate exits first held units
+   with the MIM on the top plate and Metal5 on vss. They added 0.11 pF a side
+   to the top plates, on top of about 0.1 pF from the new shields, and the
+   sampled gain fell from 0.76 to 0.73 at typical. Both plates of a top-tied
+   unit are now on the top plate, and the vss grid hides its Metal5 from the
+   units beside it. The sampled gain is 0.74 at typical with them. The tracks under the ring's top-tied site then coupled up to
+   0.019 fF onto the top plate, so Metal4 covers every top-tied site.
+
+3.15 Bridge drawn 5 nm wider than its schematic
+   With the width trimmed in 5 nm steps, the extraction read the bridge at
+   6.55 x 5.98 um where the schematic held 6.545 x 5.975 um, because the
+   kit's generator centres the device on the 5 nm grid. LVS passed within its
+   1 %. The bridge is now sized in 10 nm steps, and its width and length are
+   traded against each other to trim below one width step.
 
 4. Logic
 ========

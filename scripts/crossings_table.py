@@ -54,7 +54,8 @@ def read_log(path, bench, corner):
 
     run = Run()
     names = []
-    summary = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: mismatch)?: (.*)")
+    summary = re.compile(rf"{re.escape(bench)} {re.escape(corner)}( mismatch)?: (.*)")
+    summaries = {}
     finished = False
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"
@@ -64,14 +65,17 @@ def read_log(path, bench, corner):
         if line.startswith("note: "):
             run.notes.append(line[len("note: "):])
 
+        # A bench with rows over samples and rows at nominal matching prints
+        # one summary of each.
         elif match := summary.fullmatch(line):
-            if run.figures or run.failure:
+            kind = "mismatch" if match[1] else "nominal"
+            if kind in summaries or run.failure:
                 raise RunFailure(f"{where}: second summary of {bench} at {corner}")
-            text = match[1]
+            text = match[2]
             if not text:
                 raise RunFailure(f"{where}: no figures")
             if FIGURES.fullmatch(text):
-                run.figures = dict(FIGURE.findall(text))
+                summaries[kind] = dict(FIGURE.findall(text))
             elif re.match(r"\w+=", text):
                 raise RunFailure(f"{where}: garbled figures: {text!r}")
             else:
@@ -87,6 +91,12 @@ def read_log(path, bench, corner):
 
         else:
             raise RunFailure(f"{where}: unreadable line: {line!r}")
+
+    # beside the figures over samples, the nominal ones are named apart
+    nominal = summaries.get("nominal", {})
+    if "mismatch" in summaries:
+        nominal = {f"{name} (nominal)": value for name, value in nominal.items()}
+    run.figures = {**summaries.get("mismatch", {}), **nominal}
 
     if not run.figures and not run.failure:
         raise RunFailure(f"{path}: no summary of {bench} at {corner}")

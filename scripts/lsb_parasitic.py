@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 # =============================================================================
-# lsb_parasitic.py    Bridge width from the extracted lsb nodes
+# lsb_parasitic.py    Extracted capacitors by net: bridge and unit coupling
 # =============================================================================
 
 import argparse
 import os
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_cdac import LSB_BITS, UNIT_SIDE, cmim, cmim_width, snap  # noqa: E402
+from gen_cdac import LSB_BITS, MSB_BITS, UNIT_SIDE, cmim, cmim_width, snap  # noqa: E402
 
 SIDES      = ["p", "n"]
 EPSILON_OX = 3.45e-11        # F/m, SiO2
@@ -70,13 +71,13 @@ def read_extracted(path):
         elif head == ".ends":
             closed = True
         elif head.startswith("c") and len(fields) == 4:
-            couplings.append((fields[1], fields[2], number(fields[3], where)))
+            couplings.append((fields[1], fields[2], number(fields[3], where), where))
         elif head.startswith("x") and len(fields) == 6 and fields[3] == "cap_cmim":
             sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
             if set(sizes) != {"w", "l"}:
                 raise NetlistError(f"{where}: cap_cmim without w and l")
             mims.append((fields[1], fields[2],
-                         number(sizes["w"], where) * 1e6, number(sizes["l"], where) * 1e6))
+                         number(sizes["w"], where) * 1e6, number(sizes["l"], where) * 1e6, where))
         elif head.startswith("r") and len(fields) == 4:
             continue
         else:
@@ -167,7 +168,7 @@ def classify(couplings, mims, side):
     classes = {"parallel": 0.0, "cross": 0.0, "lsb_plates": 0.0, "msb_plates": 0.0,
                "other": 0.0, "terminator": 0.0}
     others = {}
-    for first, second, value in couplings:
+    for first, second, value, _ in couplings:
         if node not in (first, second) or first == second:
             continue
         net = second if first == node else first
@@ -190,7 +191,7 @@ def classify(couplings, mims, side):
     # no code, so its share is kept apart.
     bits = {f"b{side}{bit}" for bit in range(4)}
     direct = 0.0
-    for first, second, value in couplings:
+    for first, second, value, _ in couplings:
         pair = {first, second}
         if pair & bits and f"top_{side}" in pair:
             direct += value
@@ -203,7 +204,7 @@ def classify(couplings, mims, side):
         raise NetlistError(f"{node}: {len(units)} LSB units in the extracted array, 16 with one"
                            f" terminator expected")
     msb = [m for m in mims if m[0] == f"top_{side}" and m[1] == f"b{side}9"]
-    msb_fringe = sum(v for a, b, v in couplings if {a, b} == {f"top_{side}", f"b{side}9"})
+    msb_fringe = sum(v for a, b, v, _ in couplings if {a, b} == {f"top_{side}", f"b{side}9"})
     if not msb or msb_fringe <= 0:
         raise NetlistError(f"top_{side}: no MSB units or no fringe to b{side}9 to scale the unit")
     return classes, others, msb_fringe / len(msb)
@@ -263,17 +264,114 @@ def report(extracted, reset, parameters):
     print(f"bridge_width_um = {snap(sum(widths) / len(widths)):.3f}")
 
 
+# -----------------------------------------------------------------------------
+# Each MSB unit's coupling onto its own top plate
+# -----------------------------------------------------------------------------
+
+UNIT_NET = re.compile(r"([ut])([pn])([0-9e])_([0-9]{2})")
+
+
+def unit_couplings(path):
+    """Plate, track and bus share of every MSB and E unit's coupling onto its
+    own top plate, from the extraction of cdac_units, in which each unit's
+    plate (u) and track (t) are nets of their own."""
+    couplings, mims = read_extracted(path)
+    counts = {str(bit): count for bit, count in MSB_BITS}
+
+    def expected(net, where):
+        match = UNIT_NET.fullmatch(net)
+        if not match:
+            return None
+        _, side, bit, index = match.groups()
+        if bit not in counts or int(index) >= counts[bit]:
+            raise NetlistError(f"{where}: {net} is no MSB or E unit of the array")
+        return side, bit, index
+
+    plates = {}
+    for top, plate, _, _, where in mims:
+        key = expected(plate, where)
+        if key is None:
+            continue
+        if key in plates:
+            raise NetlistError(f"{where}: {plate} holds a second MIM")
+        if top != f"top_{key[0]}":
+            raise NetlistError(f"{where}: the MIM on {plate} has its top plate on {top},"
+                               f" not top_{key[0]}")
+        plates[key] = where
+
+    toward = {}
+    seen = set()
+    for first, second, value, where in couplings:
+        for net, other in ((first, second), (second, first)):
+            key = expected(net, where)
+            if key is not None:
+                seen.add((net[0],) + key)
+            toward[(net, other)] = toward.get((net, other), 0.0) + value
+
+    nets = {net for net, _ in toward}
+    found = Counter(key[:2] for key in plates)
+    missing = [f"{side}{bit}: {found[side, bit]} of {count}"
+               for side in SIDES for bit, count in counts.items() if found[side, bit] != count]
+    if missing:
+        raise NetlistError(f"{path}: units missing from the extraction ({', '.join(missing)})")
+
+    units = []
+    for (side, bit, index), where in sorted(plates.items()):
+        other = "n" if side == "p" else "p"
+        plate, track, bus = f"u{side}{bit}_{index}", f"t{side}{bit}_{index}", f"b{side}{bit}"
+        if ("t", side, bit, index) not in seen:
+            raise NetlistError(f"{where}: {plate} has no track {track} in the extraction")
+        if bus not in nets:
+            raise NetlistError(f"{path}: no bus {bus} in the extraction")
+        rim = toward.get((plate, f"top_{side}"), 0.0)
+        if rim <= 0:
+            raise NetlistError(f"{where}: {plate} has no coupling onto top_{side}, so the"
+                               " unit cannot be classified")
+        parts = {
+            "rim":   rim / FEMTO,
+            "track": toward.get((track, f"top_{side}"), 0.0) / FEMTO,
+            "bus":   toward.get((bus, f"top_{side}"), 0.0) / counts[bit] / FEMTO,
+        }
+        cross = toward.get((plate, f"top_{other}"), 0.0) + toward.get((track, f"top_{other}"), 0.0)
+        units.append({"name": plate, "bit": bit, **parts, "total": sum(parts.values()),
+                      "cross": cross / FEMTO})
+    return units
+
+
+def unit_report(path):
+    units = unit_couplings(path)
+    print(f"{'unit':<8} {'rim':>8} {'track':>8} {'bus':>8} {'total':>8} {'cross':>8}  fF")
+    for unit in units:
+        print(f"{unit['name']:<8} {unit['rim']:8.4f} {unit['track']:8.4f} {unit['bus']:8.4f}"
+              f" {unit['total']:8.4f} {unit['cross']:8.4f}")
+
+    msb = [unit["total"] for unit in units if unit["bit"] != "e"]
+    mean = sum(msb) / len(msb)
+    e_offsets = [unit["total"] - mean for unit in units if unit["bit"] == "e"]
+    print(f"{len(msb)} MSB units onto their own top plate: {min(msb):.4f} to {max(msb):.4f} fF")
+    print(f"unit_coupling_ff = {mean:.4f}")
+    print(f"unit_spread_ff = {max(msb) - min(msb):.4f}")
+    print(f"unit_e_offset_ff = {max(e_offsets, key=abs):.4f}")
+    print(f"unit_cross_ff = {max(unit['cross'] for unit in units):.4f}")
+
+
 def main():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     parser = argparse.ArgumentParser(description="Classify the extracted lsb capacitors"
-                                     " and print the bridge width.")
+                                     " and print the bridge width, or with --units each"
+                                     " MSB unit's coupling onto its own top plate.")
     parser.add_argument("extracted", nargs="?", default="build/extracted/cdac.spice")
+    parser.add_argument("--units", action="store_true",
+                        help="the argument is the extraction of cdac_units")
     parser.add_argument("--reset", default="build/extracted/lsb_reset.spice",
                         help="extracted lsb_reset cell, from signoff extract")
     parser.add_argument("--parameters", default=str(kit / "sg13g2_moslv_parm.lib"))
     args = parser.parse_args()
     try:
-        report(args.extracted, args.reset, args.parameters)
+        if args.units:
+            unit_report(args.extracted)
+        else:
+            report(args.extracted, args.reset, args.parameters)
     except NetlistError as error:
         print(f"lsb_parasitic: {error}", file=sys.stderr)
         return 1

@@ -22,16 +22,23 @@ def main():
     arguments = parser.parse_args()
 
     codes = np.arange(1, 1024)
-    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    for path, label in [(arguments.unit, "bridge of one unit"), (arguments.sized, "sized bridge")]:
-        axis.plot(codes, inl(bit_weights(read_plates(path))), linewidth=0.8, label=label)
+    curves = {label: inl(bit_weights(read_plates(path)))
+              for path, label in [(arguments.unit, "bridge of one unit"),
+                                  (arguments.sized, "sized bridge")]}
 
-    axis.set_xlabel("code")
-    axis.set_ylabel("INL (LSB)")
-    axis.set_xlim(0, 1024)
-    axis.set_title(arguments.title, fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8, loc="lower left")
+    # the sized bridge again on its own scale, which the unit bridge hides
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    for label, values in curves.items():
+        axes[0].plot(codes, values, linewidth=0.8, label=label)
+    axes[1].plot(codes, curves["sized bridge"], linewidth=0.8, color="C1")
+
+    axes[0].set_title(arguments.title, fontsize=9)
+    axes[0].legend(fontsize=8, loc="lower left")
+    axes[1].set_xlabel("code")
+    for axis in axes:
+        axis.set_ylabel("INL (LSB)")
+        axis.set_xlim(0, 1024)
+        axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(arguments.output)
 

@@ -275,3 +275,32 @@ def test_table_without_runs_directly(tmp_path):
     text, problems = build_table(tmp_path, ["hot_low"], ["comp_offset"], "nothing")
     assert "| comp_offset | | failed (1) |" in text
     assert problems == [f"{tmp_path}/hot_low/comp_offset.log: missing"]
+
+
+# -----------------------------------------------------------------------------
+# Rows over samples and at nominal matching in one bench
+# -----------------------------------------------------------------------------
+
+NOMINAL = {corner: f"comp_offset {corner}: offset_mv=0.0123, decision_ns=1.62" for corner in CORNERS}
+
+
+def test_nominal_summary_beside_mismatch_in_either_order(tmp_path, capsys):
+    for ahead in (False, True):
+        logs = dict(LOGS)
+        for corner in CORNERS:
+            first, *rows = LOGS[corner, "comp_offset"]
+            pair = [NOMINAL[corner], first] if ahead else [first, NOMINAL[corner]]
+            logs[corner, "comp_offset"] = [*pair, *rows]
+        status, text, errors = run_main(write_runs(tmp_path / str(ahead), logs), capsys)
+        assert status == 0, errors
+        assert "| comp_offset.offset_mv (nominal) | | 0.0123 | 0.0123 |" in text
+        assert "| comp_offset.offset_mv | | -0.5512..0.1203 (sigma 0.474) |" in text
+
+
+def test_two_summaries_of_one_kind_fail(tmp_path, capsys):
+    logs = dict(LOGS)
+    logs["hot_low", "comp_offset"] = [NOMINAL["hot_low"], NOMINAL["hot_low"],
+                                      *LOGS["hot_low", "comp_offset"][1:]]
+    status, _, errors = run_main(write_runs(tmp_path, logs), capsys)
+    assert status == 1
+    assert f"{tmp_path}/hot_low/comp_offset.log:2: second summary of comp_offset at hot_low" in errors

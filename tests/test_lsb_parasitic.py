@@ -110,9 +110,9 @@ def test_reset_truncated_fails(tmp_path):
 def test_each_other_net_in_its_class(tmp_path):
     path = array_cell(tmp_path / "a.spice")
     couplings, mims = lsb_parasitic.read_extracted(path)
-    couplings += [("lsb_p", "top_p", 2e-15), ("top_n", "lsb_p", 0.5e-15),
-                  ("lsb_p", "bp9", 0.3e-15), ("bp0", "top_p", 0.6e-15),
-                  ("bp1", "top_n", 0.1e-15)]
+    couplings += [("lsb_p", "top_p", 2e-15, "t"), ("top_n", "lsb_p", 0.5e-15, "t"),
+                  ("lsb_p", "bp9", 0.3e-15, "t"), ("bp0", "top_p", 0.6e-15, "t"),
+                  ("bp1", "top_n", 0.1e-15, "t")]
     classes, others, unit_fringe = lsb_parasitic.classify(couplings, mims, "p")
     assert classes["parallel"] == pytest.approx(2e-15)
     assert classes["cross"] == pytest.approx(0.5e-15)
@@ -163,3 +163,107 @@ def test_missing_array_fails_with_message(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "missing" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Each MSB unit's coupling onto its own top plate
+# -----------------------------------------------------------------------------
+
+MSB_UNITS = {"9": 32, "8": 16, "7": 8, "6": 4, "5": 2, "4": 1, "e": 1}
+
+
+def units_cell(path, rim=None, track=None, bus_ff=0.32, drop=(), extra=()):
+    """cdac_units with every plate coupling 0.688 fF onto its top plate, each
+    track 0.001 fF and each bus bus_ff in all, changed by rim and track."""
+    rim = rim or {}
+    track = track or {}
+    lines = [".subckt cdac_units vss top_p top_n"]
+    index = 0
+    for side in ("p", "n"):
+        for bit, count in MSB_UNITS.items():
+            for k in range(count):
+                name = f"{side}{bit}_{k:02d}"
+                if name in drop:
+                    continue
+                lines.append(f"X{index} top_{side} u{name} cap_cmim w=6u l=6u")
+                lines.append(f"Cu{index} u{name} top_{side} {rim.get(name, 0.688)}f")
+                lines.append(f"Ct{index} t{name} top_{side} {track.get(name, 0.001)}f")
+                index += 1
+            lines.append(f"Cb{side}{bit} b{side}{bit} top_{side} {bus_ff}f")
+    lines += [*extra, ".ends cdac_units"]
+    return write(path, lines)
+
+
+def run_units(path):
+    return subprocess.run([sys.executable, str(SCRIPT), "--units", str(path)],
+                          capture_output=True, text=True)
+
+
+def figure(text, name):
+    return float(re.search(rf"^{name} = ([-0-9.]+)$", text, re.M).group(1))
+
+
+def test_unit_parts_and_spread(tmp_path):
+    path = units_cell(tmp_path / "u.spice", rim={"p9_05": 0.700}, track={"n5_01": 0.011})
+    result = run_units(path)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: [float(v) for v in line.split()[1:]]
+            for line in result.stdout.splitlines() if re.match(r"u[pn][0-9e]_", line)}
+    assert len(rows) == 128
+    assert rows["up9_05"] == pytest.approx([0.700, 0.001, 0.01, 0.711, 0.0])
+    assert rows["un5_01"] == pytest.approx([0.688, 0.011, 0.16, 0.859, 0.0])
+    assert rows["up4_00"][2] == pytest.approx(0.32)
+    # bit 4's one unit takes its whole bus, bit 9's units a 32nd each
+    assert figure(result.stdout, "unit_spread_ff") == pytest.approx(1.009 - 0.699, abs=1e-4)
+
+
+@pytest.mark.parametrize("high", ["p9_00", "n4_00"])
+def test_spread_takes_highest_and_lowest_in_any_order(tmp_path, high):
+    low = "n4_00" if high == "p9_00" else "p9_00"
+    path = units_cell(tmp_path / "u.spice", bus_ff=0.0,
+                      rim={high: 0.700, low: 0.650})
+    result = run_units(path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "unit_spread_ff") == pytest.approx(0.050, abs=1e-4)
+
+
+def test_cross_coupling_reported(tmp_path):
+    path = units_cell(tmp_path / "u.spice", extra=["Cx up8_03 top_n 0.0097f"])
+    result = run_units(path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "unit_cross_ff") == pytest.approx(0.0097, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "file is missing"),
+    ("truncated", "truncated"),
+    ("garbled", "is not a value"),
+    ("unit_gone", "units missing from the extraction"),
+    ("no_rim", "cannot be classified"),
+    ("no_track", "has no track"),
+    ("wrong_top", "not top_p"),
+    ("stranger", "no MSB or E unit"),
+])
+def test_unit_input_that_cannot_be_read_fails(tmp_path, case, message):
+    path = tmp_path / "u.spice"
+    if case == "missing":
+        path = tmp_path / "none.spice"
+    elif case == "unit_gone":
+        units_cell(path, drop=("p9_31",))
+    elif case == "stranger":
+        units_cell(path, extra=["X999 top_p up9_40 cap_cmim w=6u l=6u"])
+    else:
+        units_cell(path)
+        text = path.read_text()
+        text = {
+            "truncated": text.replace(".ends cdac_units\n", ""),
+            "garbled":   text.replace("Cu3 up9_03 top_p 0.688f", "Cu3 up9_03 top_p 0.6#8f"),
+            "no_rim":    text.replace("Cu3 up9_03 top_p 0.688f", "Cu3 up9_03 vss 0.688f"),
+            "no_track":  text.replace("Ct3 tp9_03 top_p 0.001f\n", ""),
+            "wrong_top": text.replace("X3 top_p up9_03", "X3 top_n up9_03"),
+        }[case]
+        path.write_text(text)
+    result = run_units(path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "unit_spread_ff" not in result.stdout

@@ -98,6 +98,20 @@ def test_boundary_dnl_worst_in_both_orders(b4):
     assert figures(weights_in_lsb(b4=b4))["boundary_dnl_lsb"] == pytest.approx(0.4, abs=0.01)
 
 
+def test_largest_dnl_away_from_the_boundaries():
+    # 0.3 LSB moved from bit 2 to bit 3 keeps the segment at 15 LSB, so the
+    # boundaries 16m - 1 stay whole, while the codes 8m - 1 with m odd widen
+    # by 0.6 LSB
+    results = figures(weights_in_lsb(b3=0.3, b2=-0.3))
+    assert results["boundary_dnl_lsb"] < 0.01
+    assert results["dnl_lsb"] == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("b6", [0.25, -0.25])
+def test_largest_dnl_in_both_orders(b6):
+    assert figures(weights_in_lsb(b6=b6))["dnl_lsb"] == pytest.approx(0.25, abs=0.01)
+
+
 # -----------------------------------------------------------------------------
 # Differential reading of the top plates
 # -----------------------------------------------------------------------------

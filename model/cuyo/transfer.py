@@ -137,4 +137,5 @@ def figures(weights):
         "inl_lsb":          float(np.max(np.abs(inl(weights)))),
         "sawtooth_lsb":     float(sawtooth(weights)),
         "boundary_dnl_lsb": float(np.max(np.abs(boundary_dnl(weights)))),
+        "dnl_lsb":          float(np.max(np.abs(dnl(weights)))),
     }

@@ -1,4 +1,4 @@
-The table below holds the figures and row verdicts that signoff sim printed for make crossings at commit ee5ea95, one column for each crossing. Blocks simulated from their schematic: bias, preamp, latch, sampler, cdac_driver.
+The table below holds the figures and row verdicts that signoff sim printed for make crossings at commit da0d096, one column for each crossing. Blocks simulated from their schematic: bias, preamp, latch, sampler, cdac_driver.
 
 This file was written by scripts/crossings_table.py from the run's logs.
 
@@ -11,20 +11,29 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | comp_offset.decision_ns | | 1.5966..1.6003 (sigma 0.00257) | 2.3223..2.3285 (sigma 0.00435) | 1.3691..1.3775 (sigma 0.00593) |
 | row comparator_offset | at least -5, at most 5 | -1.9162 mV (3sigma of 2 samples), met on the schematic | 1.1065 mV (3sigma of 2 samples), met on the schematic | -1.9331 mV (3sigma of 2 samples), met on the schematic |
 | row comparator_offset_stretch | at least -3.5, at most 3.5 | -1.9162 mV (3sigma of 2 samples), met on the schematic (stretch) | 1.1065 mV (3sigma of 2 samples), met on the schematic (stretch) | -1.9331 mV (3sigma of 2 samples), met on the schematic (stretch) |
-| cdac_linearity.top_p_dc_v | | 0.3002..0.30481 (sigma 0.00109) | 0.29814..0.30277 (sigma 0.0011) | 0.30056..0.30518 (sigma 0.00109) |
-| cdac_linearity.top_n_dc_v | | 0.30019..0.30482 (sigma 0.0011) | 0.29814..0.30277 (sigma 0.0011) | 0.30055..0.30518 (sigma 0.0011) |
+| cdac_linearity.top_p_dc_v | | 0.3008..0.30408 (sigma 0.000886) | 0.29874..0.30198 (sigma 0.000889) | 0.30116..0.30445 (sigma 0.000888) |
+| cdac_linearity.top_n_dc_v | | 0.3008..0.30409 (sigma 0.000886) | 0.29874..0.30198 (sigma 0.000889) | 0.30117..0.30446 (sigma 0.000888) |
 | cdac_linearity.weights_written | | 24 | 24 | 24 |
-| cdac_linearity.inl_lsb | | 0.2087..0.4024 (sigma 0.0543) | 0.206..0.3915 (sigma 0.053) | 0.1617..0.3477 (sigma 0.0546) |
-| cdac_linearity.sawtooth_lsb | | 0.0001..0.0428 (sigma 0.0106) | 0.0013..0.0412 (sigma 0.0101) | 0.0002..0.0375 (sigma 0.0103) |
-| cdac_linearity.boundary_dnl_lsb | | 0.2989..0.6031 (sigma 0.0763) | 0.2953..0.6006 (sigma 0.0714) | 0.2217..0.5279 (sigma 0.0806) |
-| row inl | at most 1 | 0.4024 LSB (sample 22), met on the schematic | 0.3915 LSB (sample 22), met on the schematic | 0.3477 LSB (sample 22), met on the schematic |
-| row sawtooth | at most 0.2 | 0.0428 LSB (sample 26), met on the schematic | 0.0412 LSB (sample 26), met on the schematic | 0.0375 LSB (sample 6), met on the schematic |
-| row boundary_dnl_stretch | at most 0.2 | 0.6031 LSB (sample 24), missed on the schematic (stretch) | 0.6006 LSB (sample 24), missed on the schematic (stretch) | 0.5279 LSB (sample 24), missed on the schematic (stretch) |
-| sampler_tracking.tau_ns | | 0.09323 | 0.193 | 0.091699 |
-| sampler_tracking.tau_spread_ns | | 0.062538 | 0.17246 | 0.058796 |
-| sampler_tracking.tau_source_ns | | 2.8183 | 2.637 | 3.1951 |
-| row tg_tau | at most 0.4 | 0.09323 ns, met on the schematic | 0.193 ns, met on the schematic | 0.091699 ns, met on the schematic |
-| row tg_tau_spread | at most 0.28 | 0.062538 ns, met on the schematic | 0.17246 ns, met on the schematic | 0.058796 ns, met on the schematic |
+| cdac_linearity.inl_lsb | | 0.066..0.2255 (sigma 0.0419) | 0.0482..0.2285 (sigma 0.0418) | 0.0648..0.2243 (sigma 0.0418) |
+| cdac_linearity.sawtooth_lsb | | 0.0069..0.0476 (sigma 0.0114) | 0.0085..0.0492 (sigma 0.0114) | 0.0034..0.0444 (sigma 0.0115) |
+| cdac_linearity.boundary_dnl_lsb | | 0.055..0.3221 (sigma 0.0697) | 0.0562..0.2999 (sigma 0.0645) | 0.0846..0.3746 (sigma 0.0817) |
+| cdac_linearity.dnl_lsb | | 0.055..0.3221 (sigma 0.0697) | 0.0562..0.2999 (sigma 0.0645) | 0.0846..0.3746 (sigma 0.0817) |
+| cdac_linearity.top_p_dc_v (nominal) | | 0.30223 | 0.30017 | 0.30259 |
+| cdac_linearity.top_n_dc_v (nominal) | | 0.30223 | 0.30017 | 0.30259 |
+| cdac_linearity.weights_written (nominal) | | 24 | 24 | 24 |
+| cdac_linearity.inl_lsb (nominal) | | 0.044 | 0.0291 | 0.041 |
+| cdac_linearity.sawtooth_lsb (nominal) | | 0.0268 | 0.0284 | 0.0243 |
+| cdac_linearity.boundary_dnl_lsb (nominal) | | 0.0293 | 0.0294 | 0.0798 |
+| cdac_linearity.dnl_lsb (nominal) | | 0.0293 | 0.0294 | 0.0798 |
+| row inl | at most 1 | 0.2255 LSB (sample 21), met on the schematic | 0.2285 LSB (sample 4), met on the schematic | 0.2243 LSB (sample 21), met on the schematic |
+| row sawtooth | at most 0.2 | 0.0476 LSB (sample 9), met on the schematic | 0.0492 LSB (sample 9), met on the schematic | 0.0444 LSB (sample 17), met on the schematic |
+| row boundary_dnl_systematic | at most 0.1 | 0.0293 LSB, met on the schematic | 0.0294 LSB, met on the schematic | 0.0798 LSB, met on the schematic |
+| row boundary_dnl_stretch | at most 0.2 | 0.3221 LSB (sample 23), missed on the schematic (stretch) | 0.2999 LSB (sample 4), missed on the schematic (stretch) | 0.3746 LSB (sample 23), missed on the schematic (stretch) |
+| sampler_tracking.tau_ns | | 0.10156 | 0.21065 | 0.098643 |
+| sampler_tracking.tau_spread_ns | | 0.067864 | 0.18809 | 0.062995 |
+| sampler_tracking.tau_source_ns | | 3.0233 | 2.842 | 3.4002 |
+| row tg_tau | at most 0.4 | 0.10156 ns, met on the schematic | 0.21065 ns, met on the schematic | 0.098643 ns, met on the schematic |
+| row tg_tau_spread | at most 0.28 | 0.067864 ns, met on the schematic | 0.18809 ns, met on the schematic | 0.062995 ns, met on the schematic |
 | comp_noise.supply | | 1.14 | 1.14 | 1.26 |
 | comp_noise.clock_edge | | 1.0501e-09 | 1.0501e-09 | 1.0501e-09 |
 | comp_noise.tail_reset | | 0.35719 | 0.27818 | 0.4343 |
@@ -52,7 +61,7 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | comp_decision.decision_0p1lsb_ns | | 1.9557 | 2.816 | 1.6727 |
 | comp_decision.decision_1lsb_ns | | 1.677 | 2.4001 | 1.4361 |
 | row comparator_decision | at most 6.8 | 1.9557 ns, met on the schematic | 2.816 ns, met on the schematic | 1.6727 ns, met on the schematic |
-| adc_dc.strobe | | 3.4891e-07..2.0989e-06 | 3.4892e-07..2.0989e-06 | 3.4891e-07..2.0989e-06 |
+| adc_dc.strobe | | 3.489e-07..2.0989e-06 | 3.4891e-07..2.0989e-06 | 3.4891e-07..2.0989e-06 |
 | adc_dc.level0 | | 1.14 | 1.14 | 1.26 |
 | adc_dc.level1 | | 0..1.14 | 0..1.14 | 0..1.26 |
 | adc_dc.level2 | | 0..1.14 | 0..1.14 | 0..1.26 |
@@ -64,8 +73,8 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | adc_dc.level8 | | 0..1.14 | 0..1.14 | 0..1.26 |
 | adc_dc.level9 | | 0..1.14 | 0..1.14 | 0..1.26 |
 | adc_dc.level10 | | 0..1.14 | 0..1.14 | 0..1.26 |
-| adc_dc.lsb_min_v | | -0.067679 | -0.051167 | -0.084381 |
-| adc_dc.lsb_max_v | | 0.85485 | 0.84425 | 0.85862 |
+| adc_dc.lsb_min_v | | -0.034935 | -0.030948 | -0.04264 |
+| adc_dc.lsb_max_v | | 0.83479 | 0.83425 | 0.84115 |
 | adc_dc.code_0 | | 28 | 28 | 28 |
 | adc_dc.code_1 | | 166 | 166 | 166 |
 | adc_dc.code_2 | | 304 | 304 | 304 |
@@ -77,4 +86,4 @@ This file was written by scripts/crossings_table.py from the run's logs.
 | adc_dc.code_error_lsb | | 0 | 0 | 0 |
 | row adc_codes_typical | at most 2 | 0 LSB, met on the schematic | 0 LSB, met on the schematic | 0 LSB, met on the schematic |
 | row adc_codes | at most 2 | 0 LSB, met on the schematic | 0 LSB, met on the schematic | 0 LSB, met on the schematic |
-| row lsb_node_low | at least -0.1 | -0.067679 V, met on the schematic | -0.051167 V, met on the schematic | -0.084381 V, met on the schematic |
+| row lsb_node_low | at least -0.1 | -0.034935 V, met on the schematic | -0.030948 V, met on the schematic | -0.04264 V, met on the schematic |
