@@ -216,7 +216,7 @@ this table.
 The main figures are listed in this table as the lowest, the typical-corner
 and the highest value over the three corners. A mismatch figure is the worst
 of its 30 samples at each corner. The figures come from the clean-clone CI
-run of commit da0d096 unless the last column names another run.
+run of commit 42ef895 unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -287,13 +287,13 @@ run of commit da0d096 unless the last column names another run.
      - 60.34
      - 60.53
      - dB
-     - model, make model-full on commit da0d096
+     - model, make model-full on commit 42ef895
    * - SFDR, 16384 points, nominal matching
      - 83.1
      - 84.5
      - 86.3
      - dBc
-     - model, make model-full on commit da0d096
+     - model, make model-full on commit 42ef895
    * - comparator offset at the preamp input, \|mean\| + 3 sigma of 30
        samples
      - 1.10
@@ -306,7 +306,7 @@ run of commit da0d096 unless the last column names another run.
      - 145
      - 177
      - uV
-     - schematic, model_sndr in make model-full on commit da0d096
+     - schematic, model_sndr in make model-full on commit 42ef895
    * - comparator noise at the converter's input, through the sampled gain
        (estimate from .noise)
      - 150
@@ -314,13 +314,13 @@ run of commit da0d096 unless the last column names another run.
      - 243
      - uV
      - schematic and extracted array, model_sndr in make model-full on
-       commit da0d096
+       commit 42ef895
    * - sampled gain, top-plate difference over input difference
      - 0.727
      - 0.743
      - 0.752
      -
-     - extracted array, cdac_linearity in make model-full on commit da0d096
+     - extracted array, cdac_linearity in make model-full on commit 42ef895
    * - code error, eight DC inputs over ±0.85 V
      - 0
      - 0
@@ -364,7 +364,7 @@ run of commit da0d096 unless the last column names another run.
      - uW
      - schematic blocks, extracted array, routed register; adc_power at
        typical, adc_power_blocks at the other corners (make power-blocks on
-       commit 00676b7)
+       commit 42ef895)
 
 The min and max columns hold the lowest and highest value over the three
 corners. slow_cold sets the TG time constant and the decision time, and fast_hot sets
@@ -586,7 +586,7 @@ loads.
      - scripts/layout_rules.py
 
 Every figure of this table comes from the clean-clone CI run of commit
-da0d096 (22.9 minutes of wall time on 8 cores), in which signoff/cuyo.toml
+42ef895 (20.5 minutes of wall time on 8 cores), in which signoff/cuyo.toml
 and signoff/cdac.toml both end in SIGNOFF PASS. The boundary DNL stretch row
 is missed and gates nothing. It stays listed in signoff/pending, because the
 drawing leaves 0.029 LSB of it at nominal matching and the rest is the random
@@ -605,11 +605,11 @@ the first release left ±0.27 LSB and 0.37 LSB. The plot below sets the sized
 bridge beside a bridge of one unit on the same extracted array, at the
 typical corner with nominal matching, with the sized bridge again on its own
 scale. The sized bridge leaves 0.0003 LSB of sawtooth and the unit bridge
-1.085 LSB (CI run of commit da0d096). The plot is drawn by
+1.085 LSB (CI run of commit 42ef895). The plot is drawn by
 scripts/plot_linearity.py from the weights of `signoff sim signoff/cdac.toml`
-at typical with `--samples 0`, cdac_linearity on the tree of commit 5cab8bd
-and cdac_unit_bridge_linearity on the tree of commit da0d096, whose arrays
-are the ones of that CI run.
+at typical with `--samples 0`, cdac_linearity and
+cdac_unit_bridge_linearity on commit 42ef895, whose arrays are the ones of
+that CI run.
 
 .. image:: inl_extracted_typical.png
    :alt: INL of the extracted array with the sized and the unit bridge
@@ -618,7 +618,7 @@ The bridge is one cap_cmim of 6.60 x 5.93 um. scripts/lsb_parasitic.py, which
 classes every capacitor on each lsb node by its other net, solves its width
 at a length of 6 um as 6.52 um from the extracted array, with Cp at 26.1 fF
 and 1.56 fF from each lsb node to its own top plate (the script on the
-extraction of commit da0d096). The signed sawtooth at nominal matching then
+extraction of commit 42ef895). The signed sawtooth at nominal matching then
 trimmed the area, with width and length traded in 10 nm steps. The cap
 corners move the sawtooth to -0.023 LSB at slow_cold and +0.028 LSB at
 fast_hot. Cp is over the 10 fF budget of the plan, because of the vss shield
@@ -634,7 +634,7 @@ at one sample in four.
 The full transfer through the model gives the INL and DNL in this table,
 from the code histogram of a slow sine of 1048576 points at 102 % of full
 scale at each corner with nominal matching and the model's noise (`make
-model-full` on commit da0d096).
+model-full` on commit 42ef895).
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +679,7 @@ capacitance, and the memory of the top-plate reset. The comparator noise is
 an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices make no noise in a transient. The spectrum below is the model's
 at the worst corner, fast_hot, on a 16384-point record at -1 dBFS (`make
-model-full` on commit da0d096).
+model-full` on commit 42ef895).
 
 .. image:: model_spectrum.png
    :alt: Model spectrum at fast_hot
@@ -688,7 +688,7 @@ The noise and distortion of the model are split by term in this table, as
 the rise of each term alone over ideal quantization on a 262144-point
 record, input-referred rms, against the budget of the plan. The figures are
 from model_sndr at each corner with nominal matching (`make model-full` on
-commit da0d096).
+commit 42ef895).
 
 .. list-table::
    :header-rows: 1
@@ -766,8 +766,8 @@ difference, which is 0.74 at typical, 0.75 at slow_cold and 0.73 at
 fast_hot. The noise estimate at the preamp input comes from `signoff sim
 signoff/cuyo.toml comp_noise` at each corner on the tree of commit efc0679,
 because no row uses comp_noise and CI does not run it, and the model's own
-estimate in `make model-full` on commit da0d096 gives the same 113, 145 and
-177 uV. The offset comes from the CI run of commit da0d096, and the sampled
+estimate in `make model-full` on commit 42ef895 gives the same 113, 145 and
+177 uV. The offset comes from the CI run of commit 42ef895, and the sampled
 gain from the extracted array's weights in `make model-full` on that commit.
 
 .. list-table::
@@ -826,7 +826,7 @@ the register simulated as the kit's standard cells from the routed netlist
 of the flow, clock tree included. The row's figure comes from adc_power at
 the typical corner. The split by block at every corner in this table comes
 from benches/adc_power_blocks.sp, which runs the product's top level with a
-sensed supply for each block (`make power-blocks` on commit 00676b7, with
+sensed supply for each block (`make power-blocks` on commit 42ef895, with
 the redrawn array). The reference charge is counted at vref.
 
 .. list-table::
@@ -886,7 +886,7 @@ the redrawn array). The reference charge is counted at vref.
 
 The blocks add up to the supply and reference sources' own total at every
 corner. At typical the split run reads 382.4 uW against 381.6 uW in
-adc_power of the CI run of commit da0d096, because its shunts and its
+adc_power of the CI run of commit 42ef895, because its shunts and its
 minimum conductance draw a little and its steps fall differently. The
 register takes about twice its budget line, because its clock tree of nine
 sg13g2_buf_8 draws about 60 uW at 64 MHz. The total stays within the 600 uW
@@ -899,9 +899,9 @@ plan's reserve. The three corners ran side by side on 8 cores and took 5 to
 
 The shortest bench of each block and adc_dc were run once at the three
 crossings of the specification's ranges that the sign-off corners leave out
-(`make crossings` on commit da0d096, outside CI, with its table written by
-scripts/crossings_table.py of commit efeb92c, which reads a bench's summary
-at nominal matching beside its summary over samples). Their main figures
+(`make crossings` on commit 42ef895, outside CI, with its table written by
+scripts/crossings_table.py, which reads a bench's summary at nominal
+matching beside its summary over samples). Their main figures
 are listed in this table, and doc/crossings.md holds every figure of the
 run. Every block works at every crossing and every row holds, except the
 boundary DNL stretch row, which is missed at the sign-off corners too.
@@ -1005,7 +1005,7 @@ track on nets of their own. Its extraction gives each unit's coupling onto
 its own top plate, which scripts/lsb_parasitic.py prints split into the
 plate's rim, the unit's track and its share of its bus. The result by bit is
 listed in this table for both sides, from the bench unit_coupling in the CI
-run of commit da0d096, beside the mean a unit coupled in the first release,
+run of commit 42ef895, beside the mean a unit coupled in the first release,
 from the review of that release. The tracks and buses couple less than
 0.00005 fF a unit onto the top plates, and a unit beside the other side's
 stubs couples at most 0.005 fF onto the other top plate.
@@ -1066,7 +1066,7 @@ The spread over the 126 MSB units is 0.0062 fF against the 0.02 fF of the
 row unit_coupling_spread. In the same CI run all four cells pass the kit's
 DRC deck and LVS, the array covers 155.6 x 188.4 um (29315 um2) and the lsb
 reset 11.8 um2. The picture is drawn by scripts/layout_png.py from the GDS
-of commit da0d096 (`make doc/cdac_layout.png`).
+of commit 42ef895 (`make doc/cdac_layout.png`).
 
 .. image:: cdac_layout.png
    :alt: Layout of the capacitor array
@@ -1160,7 +1160,7 @@ close at the falling edge after it (doc/failures.rst, note 4.1).
 
 The figures of merit and the margin of each binding row are recorded as
 goals without bounds in signoff/cuyo.toml and signoff/cdac.toml. Their
-values in the CI run of commit da0d096 are listed in this table. A margin is positive where the row is met.
+values in the CI run of commit 42ef895 are listed in this table. A margin is positive where the row is met.
 
 .. list-table::
    :header-rows: 1
@@ -1238,115 +1238,89 @@ named by the commit of the tree it ran on.
      - commit
      - figures
    * - clean-clone CI, `.ci/run` with an empty HOME
-     - da0d096
+     - 42ef895
      - every row of sections 5 and 6, the goals, the register and flow
        figures, the coupling of the units, the bench times below
    * - `make model-full`
-     - da0d096
+     - 42ef895
      - long-record SNDR, SFDR, INL and DNL, the noise shares, the sampled
        gain, the spectrum (drawn by scripts/plot_spectrum.py)
-   * - clean-clone CI, `.ci/run` with an empty HOME
-     - 23ab366
-     - power, INL, sawtooth, SNDR, model agreement, the stretch rows, the
-       figures of merit and the planted faults' figures, each the same as in
-       the run of da0d096 (these were compared, not every figure), and the
-       bench times below
    * - `make power-blocks`
-     - 00676b7
+     - 42ef895
      - power by block at each corner
    * - `signoff sim signoff/cuyo.toml comp_noise` at each corner
      - efc0679
      - preamp gain, t_int and the parts of the comparator noise
-   * - `signoff sim signoff/cdac.toml` cdac_linearity at typical, nominal
-       matching
-     - 5cab8bd
-     - the sized bridge in the INL plot of section 7
-   * - `signoff sim signoff/cdac.toml` cdac_unit_bridge_linearity at
-       typical, nominal matching
-     - da0d096
-     - the unit bridge in the INL plot of section 7
+   * - `signoff sim signoff/cdac.toml` cdac_linearity and
+       cdac_unit_bridge_linearity at typical, nominal matching
+     - 42ef895
+     - the INL plot of section 7
    * - `scripts/lsb_parasitic.py` on the extraction of the array
-     - da0d096
+     - 42ef895
      - Cp, the lsb node's classes and the bridge width of section 7
    * - adc_dc at slow_cold with 0.9 ns of register delay, in a copy
      - 254701c
      - the timing check of section 12
-   * - `make crossings`, its table by scripts/crossings_table.py of
-       commit efeb92c
-     - da0d096
+   * - `make crossings`
+     - 42ef895
      - section 11
 
-Each bench's time for one run on one thread in two clean-clone CI runs,
-read from the file times of its run folders while the other runs shared the
-8 cores, is listed in this table with its budget. The decks of these benches
-are the same in both commits. The run of da0d096 took 1372 s of wall time,
-of which the rows of signoff/cuyo.toml took 914 s, its three planted faults
-317 s and signoff/cdac.toml about 30 s. The run of 23ab366 took 852 s, of
-which 579 s, 178 s and about 15 s. With the decks the same, the difference
-lies in the machine and its load at the time, so adc_dc and adc_power stay
-on the pending list until they keep within budget on a loaded machine.
+Each bench's time for one run on one thread in the clean-clone CI run of
+42ef895, read from the file times of its run folders while the other runs
+shared the 8 cores, is listed in this table with its budget. The run took
+1228 s of wall time, of which the rows of signoff/cuyo.toml took 817 s, its
+three planted faults 268 s and signoff/cdac.toml about 21 s.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - one run, CI of da0d096
-     - one run, CI of 23ab366
+     - one run, CI of 42ef895
      - budget
    * - adc_dc
-     - 366 to 397 s, over its budget
-     - 234 to 240 s
+     - 308 to 334 s, over its budget
      - 5 min
    * - adc_power
-     - 507 s, over its budget
-     - 388 s
+     - 484 s, over its budget
      - 8 min
    * - model_codes
-     - 326 to 357 s
-     - 226 to 237 s
+     - 312 to 329 s
      - 6 min
    * - comp_offset
-     - 5 to 11 s a sample
-     - 3 to 6 s a sample
+     - 5 to 10 s a sample
      - 10 s
    * - comp_decision
-     - 3 to 5 s
-     - 2 s
+     - 3 to 4 s
      - 10 s
    * - cdac_linearity
-     - 1 to 4 s a sample
-     - 0 to 2 s a sample
+     - 0 to 3 s a sample
      - 10 s
    * - sampler_tracking
-     - 5 to 7 s
-     - 4 s
+     - 4 to 5 s
      - 10 s
    * - bias_start
-     - 2 to 3 s
      - 2 s
      - 10 s
    * - model_sndr
-     - 16 to 29 s a sample
-     - 10 to 17 s a sample
+     - 16 to 26 s a sample
      - 30 s
    * - sar_bench
      - 2 s
-     - 1 s
      - 30 s
    * - sar_flow
      - 2 s for the corner timing in the run
-     - 2 s
      - 5 min
    * - unit_coupling (signoff/cdac.toml)
-     - under 1 s
      - under 1 s
      - 10 s
 
 adc_dc and adc_power ran over their budgets of the plan in this run, where
-the previous release's CI took 294 to 309 s and 438 s. Run side by side at
-typical with four other runs, adc_dc on the first release's array took
-7.4 minutes and on the redrawn one 8.0 minutes, so about 8 % comes from the
-redrawn array, whose units carry 7 to 9 fF more each from their bottom
-plates to the vss grid and shields, and the rest from the load on the machine in this run. The SNDR at
+the previous release's CI took 294 to 309 s and 438 s (CI run of commit
+3884a6b). Run side by side at typical with four other runs, adc_dc on the
+first release's array took 7.4 minutes and on the redrawn one 8.0 minutes,
+so about 8 % comes from the redrawn array, whose units carry 7 to 9 fF more
+each from their bottom plates to the vss grid and shields, and the rest from
+the load on the machine. Both stay on the pending list until they keep
+within budget. The SNDR at
 nominal matching is a row of its own, which the planted TG slip now aims at
 with 3 model runs in place of the 90 of the sndr row.

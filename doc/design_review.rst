@@ -294,7 +294,7 @@ and A1 to A5 are left to later steps of section 9.
      - inl_nominal (INL within 0.05 LSB) and dnl_nominal (largest DNL within
        0.1 LSB) of signoff/cdac.toml, at nominal matching at every corner on
        the extracted array, 0.029 and 0.029 LSB worst at fast_hot in the CI
-       run of commit da0d096. unit_coupling_spread (at most 0.02 fF) from the
+       run of commit 42ef895. unit_coupling_spread (at most 0.02 fF) from the
        bench unit_coupling, which runs scripts/lsb_parasitic.py --units on
        the extraction of the cell cdac_units, the same drawing with each MSB
        and E unit's plate and track on nets of their own, 0.0062 fF in that
@@ -316,7 +316,7 @@ and A1 to A5 are left to later steps of section 9.
        of a column sideways to TopMetal1 over the next gap and the buses to
        the exit. One track slot a side is kept free for the redundant trial
        of section 9.2 of the plan.
-     - The same rows and bench as X1. In the CI run of commit da0d096 every
+     - The same rows and bench as X1. In the CI run of commit 42ef895 every
        unit's track and share of its bus couple less than 0.00005 fF onto
        its top plate.
    * - A1

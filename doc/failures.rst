@@ -105,7 +105,7 @@ the same trap is not walked into twice.
    1 Tohm from every node to ground, which lets gmin stepping finish.
 
 2.8 Power split stopped at fast_hot with the redrawn array
-   With the array redrawn (commit da0d096), make power-blocks stopped at
+   With the array redrawn, before this fix, make power-blocks stopped at
    fast_hot after 623 ns of the transient, its step cut to 6e-22 s on node
    clk. A run with maxord=2 and one with the gear method stopped at the same
    time. A run with a minimum conductance of 1e-11 S, ten times ngspice's

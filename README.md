@@ -36,7 +36,7 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample
 
 ## 2. Results
 
-doc/datasheet.rst is the converter's datasheet. It gives every figure with its limit, its worst corner, its source (model, schematic or extracted layout) and the run that made it, with the timing, the power by block, the noise budget, the layout and the register's verification. The table below gives the main rows from the clean-clone CI run of commit da0d096 (22.9 minutes of wall time on 8 cores), in which signoff/cuyo.toml and signoff/cdac.toml both end in SIGNOFF PASS and every planted fault is caught.
+doc/datasheet.rst is the converter's datasheet. It gives every figure with its limit, its worst corner, its source (model, schematic or extracted layout) and the run that made it, with the timing, the power by block, the noise budget, the layout and the register's verification. The table below gives the main rows from the clean-clone CI run of commit 42ef895 (20.5 minutes of wall time on 8 cores), in which signoff/cuyo.toml and signoff/cdac.toml both end in SIGNOFF PASS and every planted fault is caught.
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|

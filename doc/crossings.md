@@ -1,4 +1,4 @@
-The table below holds the figures and row verdicts that signoff sim printed for make crossings at commit da0d096, one column for each crossing. Blocks simulated from their schematic: bias, preamp, latch, sampler, cdac_driver.
+The table below holds the figures and row verdicts that signoff sim printed for make crossings at commit 42ef895, one column for each crossing. Blocks simulated from their schematic: bias, preamp, latch, sampler, cdac_driver.
 
 This file was written by scripts/crossings_table.py from the run's logs.
 
