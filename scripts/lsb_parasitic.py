@@ -11,7 +11,8 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_cdac import LSB_BITS, MSB_BITS, UNIT_SIDE, cmim, cmim_width, snap  # noqa: E402
+from gen_cdac import (LSB_BITS, MSB_BITS, UNIT_SIDE, cmim, cmim_width, snap,  # noqa: E402
+                      unit_plate, unit_track)
 
 SIDES      = ["p", "n"]
 EPSILON_OX = 3.45e-11        # F/m, SiO2
@@ -300,12 +301,9 @@ def unit_couplings(path):
         plates[key] = where
 
     toward = {}
-    seen = set()
     for first, second, value, where in couplings:
         for net, other in ((first, second), (second, first)):
-            key = expected(net, where)
-            if key is not None:
-                seen.add((net[0],) + key)
+            expected(net, where)
             toward[(net, other)] = toward.get((net, other), 0.0) + value
 
     nets = {net for net, _ in toward}
@@ -318,8 +316,9 @@ def unit_couplings(path):
     units = []
     for (side, bit, index), where in sorted(plates.items()):
         other = "n" if side == "p" else "p"
-        plate, track, bus = f"u{side}{bit}_{index}", f"t{side}{bit}_{index}", f"b{side}{bit}"
-        if ("t", side, bit, index) not in seen:
+        plate, track = unit_plate(side, bit, int(index)), unit_track(side, bit, int(index))
+        bus = f"b{side}{bit}"
+        if track not in nets:
             raise NetlistError(f"{where}: {plate} has no track {track} in the extraction")
         if bus not in nets:
             raise NetlistError(f"{path}: no bus {bus} in the extraction")
