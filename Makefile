@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build cdac layout convert test signoff lock clean crossings power-blocks
+.PHONY: all setup build cdac layout convert test signoff lock clean crossings power-blocks settling
 
 all: build
 
@@ -129,4 +129,35 @@ $(CROSSINGS_OUT)/%.log:
 	$(SIGNOFF) sim crossings/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 \
 	    $(if $(filter comp_offset,$(notdir $*)),--samples 2) --out $(CROSSINGS_OUT)/$* > $@.part 2>&1; \
 	echo "$* took $$(($$(date +%s) - start)) s"
+	mv $@.part $@
+
+# -----------------------------------------------------------------------------
+# DAC error in the first trials, against the first release
+# -----------------------------------------------------------------------------
+
+# The first release is the last commit of the ten-trial converter. It gets
+# the same deck in a copy of its own tree and runs with its own blocks.
+FIRST_RELEASE     := eb01d9f
+FIRST_RELEASE_DIR := build/first_release
+SETTLING_OUT      := build/settling
+SETTLING_RUN       = $(SIGNOFF) sim characterization/settling.toml adc_settling --corner slow_cold -j 1
+
+settling: setup cosim layout
+	rm -rf $(SETTLING_OUT) $(FIRST_RELEASE_DIR)
+	mkdir -p $(SETTLING_OUT) $(FIRST_RELEASE_DIR)
+	git archive $(FIRST_RELEASE) | tar -x -C $(FIRST_RELEASE_DIR)
+	cp benches/adc_settling.sp $(FIRST_RELEASE_DIR)/benches/
+	cp characterization/settling.toml $(FIRST_RELEASE_DIR)/characterization/
+	$(MAKE) -C $(FIRST_RELEASE_DIR) cosim layout > $(SETTLING_OUT)/first_release_build.log 2>&1
+	$(MAKE) -j2 $(SETTLING_OUT)/present.log $(SETTLING_OUT)/first_release.log
+	grep -h "^adc_settling" $(SETTLING_OUT)/present.log $(SETTLING_OUT)/first_release.log
+
+# sim exits 1 when a run fails, which stops make here
+$(SETTLING_OUT)/present.log:
+	$(SETTLING_RUN) --out $(SETTLING_OUT)/present > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(SETTLING_OUT)/first_release.log:
+	cd $(FIRST_RELEASE_DIR) && $(SETTLING_RUN) --out build/settling > $(abspath $@).part 2>&1 \
+	    || { cat $(abspath $@).part; exit 1; }
 	mv $@.part $@

@@ -13,6 +13,12 @@ adc_power: whole converter with the register as standard cells
 .param conversions = 2
 .include benches/adc_frame.inc
 
+* With the eleven-trial register the transient at typical stopped at 13.9 ns
+* with its step cut to 6e-22 s on node vref, in reset with every node
+* quiet. A minimum conductance of 1e-11 S, ten times the default, lets it
+* run on; it draws about 12 pA a junction at 1.2 V.
+.option gmin=1e-11
+
 .control
 * supply and reference power over the whole conversions
 let from = tstart

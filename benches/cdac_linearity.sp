@@ -5,12 +5,12 @@ CDAC bit weights by AC in the conversion state, with the converter's loads
 * =============================================================================
 
 xcdac 0 top_p top_n lsb_p lsb_n
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt
-+ bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt
++ bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bp3 bp2 bp1 bp0 bpt
++ bn9 bn8 bn7 bn6 bn5 bnr bn4 bne bn3 bn2 bn1 bn0 bnt
 + cdac
 
 xsampler vdd 0 vinp vinn vcm sample sample_top top_p top_n reset_n
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bn9 bn8 bn7 bn6 bn5 bn4 bne
++ bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bn9 bn8 bn7 bn6 bn5 bnr bn4 bne
 + sampler
 xrlp     lsb_p     reset_n    0         lsb_reset
 xrln     lsb_n     reset_n    0         lsb_reset

@@ -5,8 +5,8 @@ CDAC bit weights by AC, the drawn array with a bridge of one unit
 * =============================================================================
 
 xcdac 0 top_p top_n lsb_p lsb_n
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt
-+ bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt
++ bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bp3 bp2 bp1 bp0 bpt
++ bn9 bn8 bn7 bn6 bn5 bnr bn4 bne bn3 bn2 bn1 bn0 bnt
 + cdac_unit_bridge
 
 .include benches/cdac_array_loads.inc

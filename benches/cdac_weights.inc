@@ -23,6 +23,8 @@ vbp6     bp6_src   0          dc 0      ac 0
 rbp6     bp6_src   bp6        10
 vbp5     bp5_src   0          dc 0      ac 0
 rbp5     bp5_src   bp5        10
+vbpr     bpr_src   0          dc 0      ac 0
+rbpr     bpr_src   bpr        10
 vbp4     bp4_src   0          dc 0      ac 0
 rbp4     bp4_src   bp4        10
 vbp3     bp3_src   0          dc 0      ac 0
@@ -47,6 +49,8 @@ vbn6     bn6_src   0          dc {vref} ac 0
 rbn6     bn6_src   bn6        10
 vbn5     bn5_src   0          dc {vref} ac 0
 rbn5     bn5_src   bn5        10
+vbnr     bnr_src   0          dc {vref} ac 0
+rbnr     bnr_src   bnr        10
 vbn4     bn4_src   0          dc {vref} ac 0
 rbn4     bn4_src   bn4        10
 vbn3     bn3_src   0          dc {vref} ac 0
@@ -98,7 +102,7 @@ end
 
 setplot const
 if sane = 1
-  foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpe bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bne bnt
+  foreach plate bp9 bp8 bp7 bp6 bp5 bpr bp4 bp3 bp2 bp1 bp0 bpe bpt bn9 bn8 bn7 bn6 bn5 bnr bn4 bn3 bn2 bn1 bn0 bne bnt
     alter v$plate ac = 1
     ac lin 1 1meg 1meg
     alter v$plate ac = 0
@@ -114,10 +118,10 @@ else
   echo "cdac_linearity: top or lsb operating point out of range"
 end
 
-if written = 24
-  echo "weights_written = 24"
+if written = 26
+  echo "weights_written = 26"
 else
-  echo "cdac_linearity: only $&written of 24 weights measured"
+  echo "cdac_linearity: only $&written of 26 weights measured"
 end
 .endc
 

@@ -11,11 +11,13 @@ Cuyo-Split 10-bit 4 MS/s differential SAR ADC in IHP SG13G2
 
 Cuyo-Split converts the I or Q baseband of a low-IF receiver with 10 bits at
 4 MS/s. It samples on the bottom plates of the MSB segment of a 6+4 split
-capacitor array and resolves one bit in each cycle of a 64 MHz clock. The
-bridge capacitor is sized from the extracted layout so that it cancels the
-parasitic at its low-side node, and the LSB segment keeps its exact weight.
-The 16-code sawtooth of the usual split array is therefore removed, and its
-absence is shown on the extracted array at every corner and over mismatch.
+capacitor array and resolves one trial in each cycle of a 64 MHz clock, the
+ten bits and one redundant trial that corrects an MSB decision taken on a DAC
+that has not settled. The bridge capacitor is sized from the extracted
+layout so that it cancels the parasitic at its low-side node, and the LSB
+segment keeps its exact weight. The 16-code sawtooth of the usual split array
+is therefore removed, and its absence is shown on the extracted array at
+every corner and over mismatch.
 
 Its key features are listed below.
 
@@ -36,12 +38,12 @@ takes the complement of every bit.
 
                sample                     sample_top
                  |                            |
-   vinp --[TG]--+-- bp9..bp4, bpe --|| 32..1, E ||--+-- top_p --+--> preamp --> StrongARM --> SR --> comp
-         (x7)                                       |   [TG]-vcm    (PMOS,      (PMOS input)
-                                                    Cb              rppd)
-   cdac_driver -- bp3..bp0, bpt --|| 8..1, T ||-----+-- lsb_p --[NMOS]-- vss
+   vinp --[TG]--+-- bp9..bp4, bpr, bpe --|| 31..1, r, E ||--+-- top_p --+--> preamp --> StrongARM --> SR --> comp
+         (x8)                                               |   [TG]-vcm    (PMOS,      (PMOS input)
+                                                            Cb              rppd)
+   cdac_driver -- bp3..bp0, bpt --|| 8..1, T ||-------------+-- lsb_p --[NMOS]-- vss
    vref --> cdac_driver (break-before-make) --> bottom plates      bias: vbp, vcm = vref / 3
-   clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample, sample_top, data, valid
+   clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, br, conv, sample, sample_top, data, valid
 
 2. Pins
 =======
@@ -160,27 +162,73 @@ this table.
 
    * - cycle
      - action
-   * - 0 to 3
-     - Sampling window. The top plates sit on vcm and the lsb nodes on vss.
-       The MSB and E bottom plates track the input through the TGs, from the
-       falling edge of cycle 0, and the LSB plates and T are held at vss.
+   * - 0
+     - The MSB drivers are released at the rising edge, with the last trial
+       still on every plate, and the top plates are put on vcm. The TGs
+       close at the falling edge.
+   * - 1 to 3
+     - Sampling window. The trial outputs clear at the rising edge of cycle
+       1, so the LSB plates and T go to vss, and the lsb nodes sit on vss.
+       The MSB, r and E bottom plates track the input.
    * - 4
      - The top-plate switches and lsb resets open at the rising edge, which
        is the sampling instant. The TGs open at the falling edge.
-   * - 5 to 14
-     - Trials of b9 down to b0. Each trial bit is set at the rising edge,
-       the DAC and preamplifier settle in the high half, and the latch
-       decides in the low half.
-   * - 15
-     - Spare. The MSB drivers are released at its rising edge, one and a
-       half cycles before the TGs close again.
+   * - 5 to 15
+     - Eleven trials, b9, b8, b7, b6, b5, r, b4, b3, b2, b1 and b0. Each
+       trial is set at the rising edge, the DAC and preamplifier settle in
+       the high half, and the latch decides in the low half. The LSB
+       segment's bit 3 plate is held high through the trials b9 to r and
+       released at b4's trial.
 
 The register loads data and pulses valid at the rising edge that starts the
-next cycle 0, 12 cycles (187.5 ns) after the sampling instant. Reset is
-synchronous: the first rising edge with rst_n low releases the drivers and
-puts the top plates on vcm, the next falling edge closes the TGs, and the
-first rising edge with rst_n high starts cycle 0. The first valid comes 16
-cycles after that edge. The timing figures of the converter are listed in
+next cycle 0, 12 cycles (187.5 ns) after the sampling instant, with b0's
+decision taken at that edge. Reset is synchronous: the first rising edge
+with rst_n low releases the drivers and puts the top plates on vcm, the next
+falling edge closes the TGs, and the first rising edge with rst_n high starts
+cycle 0. The first valid comes 16 cycles after that edge.
+
+The trials b9 to r are redundant. Their weights in LSB are 496, 256, 128,
+64, 32 and 16, and b4 to b0 follow at 16, 8, 4, 2 and 1, so the trials after
+each of them sum to more than its own weight. The code is the sum of the
+kept trials' weights, 0 to 1023 exactly, formed by the register with one
+adder. Because a search that only adds weights can correct a trial that was
+wrongly dropped but not one that was wrongly kept, the held bit 3 raises the
+level of the trials b9 to r by 8 LSB. Each of those decisions may then be
+wrong by the DAC error in this table, from settling, the reference or
+comparator noise, and the code still comes out exact. The edges come from a
+sweep of the model's search in 0.01 LSB steps with one error at a time
+(tests/test_converter.py), in which every code is exact at each edge and
+codes go wrong just beyond it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - b9
+     - b8
+     - b7
+     - b6
+     - b5
+     - r
+     - b4 to b0
+   * - weight (LSB)
+     - 496
+     - 256
+     - 128
+     - 64
+     - 32
+     - 16
+     - 16, 8, 4, 2, 1
+   * - DAC error tolerated (LSB)
+     - -8 to +24
+     - ±8
+     - ±8
+     - ±8
+     - ±8
+     - ±8
+     - 0
+
+The timing figures of the converter are listed in
 this table.
 
 .. list-table::

@@ -392,8 +392,8 @@ smaller than at the converter's input.
 Section 9 of the plan was reviewed before design against the specification,
 the whole plan and the first release, by reading and hand calculation only.
 Its five findings changed the plan as listed below, and no requirement was
-eased. None of the fixes is built yet, and each is left to the step of
-section 9 named in its row.
+eased. F5 is built with the redundant trial. The other fixes are not built
+yet, and each is left to the step of section 9 named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -466,12 +466,14 @@ section 9 named in its row.
        16m - 1 alone would print 0.05 to 0.1 LSB while the DNL at the
        carries stays near 0.3 LSB, worst of 30 samples.
      - low
-     - The boundary DNL is taken at both 16m - 1 and 16m + 7, and the
-       largest DNL anywhere is printed beside it. The sawtooth stays at
-       16m - 1.
-     - Not built yet. Left to the redundant-trial step (section 9.2 of the
-       plan). To be covered by a model test with weights where b9 differs
-       from the sum of the rest.
+     - The boundary DNL is taken at 16m - 1 and on both sides of each
+       carry, 16m + 7 and 16m + 8, because a plate lighter than the trials
+       that stand in for it narrows the code below its carry and a heavier
+       one widens the code above it (failure note 2.9). The largest DNL
+       anywhere is printed beside it, and the sawtooth stays at 16m - 1.
+     - Built. tests/test_transfer.py holds b9 0.3 LSB heavy and 0.3 LSB
+       light against the sum of the rest and sees 0.30 LSB at codes 504 and
+       503, where the codes 16m - 1 alone read under 0.01 LSB.
 
 The review found these cases to hold: the redundant levels and the range of
 the code, bit 3 held through the bridge with T and E unchanged, the lsb nodes

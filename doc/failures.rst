@@ -113,6 +113,16 @@ the same trap is not walked into twice.
    every corner. The power-split bench now sets gmin=1e-11, which draws
    about 12 pA a junction.
 
+2.9 Boundary DNL blind to a heavy carry
+   With the levels of b9 to r raised by 8 LSB, the plan took the DNL of the
+   MSB carries at the codes 16m + 7. A model test with b9 0.3 LSB heavier
+   than the trials after it read 0.0003 LSB there and 0.30 LSB at code 504,
+   because below b9's level the trials after it already reach code 504
+   through r, so a heavy plate widens the code above its carry while a light
+   one narrows the code below. The boundary DNL now takes the codes 16m + 7
+   and 16m + 8 beside the segment boundaries 16m - 1, and both cases are
+   tests.
+
 3. Layout and extraction
 ========================
 
@@ -251,3 +261,14 @@ the same trap is not walked into twice.
    10 to 30 ps. The tree is built of sg13g2_buf_8, which takes about 0.1 ns
    off its latency, and repair aims 0.2 ns past zero slack.
 
+4.3 Trial bits cleared under the released drivers
+   The first cut of the eleven-trial register cleared its trial outputs at
+   the edge that starts cycle 0, where conv now falls. The MSB drivers leave
+   their outputs about 0.8 ns after conv, so for that time they would have
+   driven the plates toward the code 0 while the top-plate reset closed,
+   drawing charge from vref and kicking the top plates by an amount that
+   depends on the code. This was found by reading the driver's enable delay
+   against the register, before any converter run. The outputs now hold the
+   last trial through cycle 0 and clear at the edge that starts cycle 1, and
+   the register bench expects that state in cycle 0. A copy that clears at
+   cycle 0 fails the bench with 9183 failures.

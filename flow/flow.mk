@@ -65,8 +65,8 @@ build/sar_register.json: $(FLOW_GDS)
 
 build/sar_register_cells.spice: build/sar_register.json scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< $(STDCELL_SPICE) $@ \
-	    --top sar_register --prefix bits=b --prefix data=d \
-	    --ports "clk rst_n comp bits conv sample sample_top data valid"
+	    --top sar_register --prefix bits=b --prefix data=d --rename r=br \
+	    --ports "clk rst_n comp bits r conv sample sample_top data valid"
 
 # -----------------------------------------------------------------------------
 # Picture

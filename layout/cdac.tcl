@@ -47,8 +47,8 @@ set ring       7            ;# ring sites at |i| or |j| = 7, core 13 x 13
 set dummy_bar  1.5          ;# half width of the ring's vss straps
 
 # Bottom-plate tracks on Metal3 under each column, one slot per net of a
-# side and one slot kept free for another bottom-plate net
-set nets   {9 8 7 6 5 4 e 3 2 1 0 t}
+# side
+set nets   {9 8 7 6 5 4 e 3 2 1 0 t r}
 set slots  13
 set track  0.5
 set track0 [expr {-($slots - 1) * $track / 2}]
@@ -131,6 +131,8 @@ set lsb_bits [dict create \
 
 # MSB sites in order of distance from the centre take bits by the ruler
 # sequence, so every bit is spread over all radii in proportion to its size.
+# The redundant trial r takes rank 33, a unit of bit 9 next to bit 4's rank
+# 32, so the two trials of 16 LSB sit at the same radius.
 set msb_sites {}
 for {set i 0} {$i < $ring} {incr i} {
     for {set j [expr {1 - $ring}]} {$j < $ring} {incr j} {
@@ -144,10 +146,12 @@ set msb_sites [lsort -integer -index 0 $msb_sites]
 set ruler {9 8 7 6 5 4 e}
 set bit_of [dict create]
 set rank 1
+set r_rank 33
 foreach site $msb_sites {
     set zeros 0
     while {($rank >> $zeros) % 2 == 0} { incr zeros }
-    dict set bit_of [lrange $site 2 3] [lindex $ruler $zeros]
+    set bit [expr {$rank == $r_rank ? "r" : [lindex $ruler $zeros]}]
+    dict set bit_of [lrange $site 2 3] $bit
     incr rank
 }
 dict for {site bit} $lsb_bits { dict set bit_of $site $bit }
@@ -352,7 +356,7 @@ foreach site $sites {
     set x [expr {$j * $pitch + $track0 + $k * $track}]
     set y [expr {$i * $pitch + $drop}]
     set y_bus [expr {$bus0 + $k * $busgap}]
-    set cut [expr {$split && [lsearch {9 8 7 6 5 4 e} $bit] >= 0}]
+    set cut [expr {$split && [lsearch {9 8 7 6 5 r 4 e} $bit] >= 0}]
 
     # A cut track stops 0.5 um short of the next unit of its bit in the column,
     # whose own track goes on, so each unit keeps a track of its own.

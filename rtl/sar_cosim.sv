@@ -5,14 +5,15 @@
 // vlnggen does not keep the declared port order, so the wrapper has one
 // vector each way. Bits follow the d_cosim port lists, most significant first:
 //   in  = {clk, rst_n, comp}
-//   out = {bits[9:0], conv, sample, sample_top, data[9:0], valid}
+//   out = {bits[9:0], r, conv, sample, sample_top, data[9:0], valid}
 module sar_cosim (
     input  logic [2:0]  in,
-    output logic [23:0] out
+    output logic [24:0] out
 );
 
     logic [9:0] bits;
     logic [9:0] data;
+    logic       r;
     logic       conv;
     logic       sample;
     logic       sample_top;
@@ -23,6 +24,7 @@ module sar_cosim (
         .rst_n      (in[1]),
         .comp       (in[0]),
         .bits       (bits),
+        .r          (r),
         .conv       (conv),
         .sample     (sample),
         .sample_top (sample_top),
@@ -30,6 +32,6 @@ module sar_cosim (
         .valid      (valid)
     );
 
-    assign out = {bits, conv, sample, sample_top, data, valid};
+    assign out = {bits, r, conv, sample, sample_top, data, valid};
 
 endmodule

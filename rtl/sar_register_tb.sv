@@ -46,6 +46,7 @@ module sar_register_tb;
     logic       rst_n = 1'b0;
     logic       comp  = 1'b0;
     logic [9:0] bits;
+    logic       r;
     logic       conv;
     logic       sample;
     logic       sample_top;
@@ -57,6 +58,7 @@ module sar_register_tb;
         .rst_n      (rst_n),
         .comp       (comp),
         .bits       (bits),
+        .r          (r),
         .conv       (conv),
         .sample     (sample),
         .sample_top (sample_top),
@@ -73,6 +75,7 @@ module sar_register_tb;
     int data_fails    = 0;
     int valid_fails   = 0;
     int bits_fails    = 0;
+    int r_fails       = 0;
     int top_fails     = 0;
     int sample_fails  = 0;
     int conv_fails    = 0;
@@ -127,11 +130,18 @@ module sar_register_tb;
     integer     noise_seed = NOISE_SEED;
     logic       decision;
 
+    // DAC level in LSB of the plates as driven, bit 3's hold included
+    function automatic int dac_level(input logic [9:0] plates, input logic redundant);
+        return 496 * plates[9] + 256 * plates[8] + 128 * plates[7] + 64 * plates[6]
+             + 32 * plates[5] + 16 * redundant + 16 * plates[4] + 8 * plates[3]
+             + 4 * plates[2] + 2 * plates[1] + plates[0];
+    endfunction
+
     always @(negedge clk) begin
         if (sample_top !== 1'b0)
             decision = $random(noise_seed);
         else
-            decision = target >= bits;
+            decision = target >= dac_level(bits, r);
         comp <= #(COMP_DELAY) decision;
     end
 
@@ -244,14 +254,43 @@ module sar_register_tb;
     // Windows, trial bits and output
     // ------------------------------------------------------------------------
 
-    function automatic logic [9:0] trial_bits(input int at, input logic [9:0] code);
-        int trial;
+    // output set in each trial cycle, as an index of {r, bits}
+    localparam int REDUNDANT = 10;
+
+    function automatic int trial_output(input int at);
+        case (at)
+            5:       return 9;
+            6:       return 8;
+            7:       return 7;
+            8:       return 6;
+            9:       return 5;
+            10:      return REDUNDANT;
+            11:      return 4;
+            12:      return 3;
+            13:      return 2;
+            14:      return 1;
+            default: return 0;
+        endcase
+    endfunction
+
+    // The search of an ideal comparator, rebuilt edge by edge up to the
+    // start of cycle at. It returns {r, bits}.
+    function automatic logic [10:0] trial_outputs(input int at, input logic [9:0] code);
+        logic [10:0] plates = '0;
         if (at <= 4)
             return '0;
-        if (at == 15)
-            return code;
-        trial = 14 - at;
-        return ((code >> (trial + 1)) << (trial + 1)) | (10'd1 << trial);
+        for (int start = 5; start <= at; start++) begin
+            if (start > 5)
+                plates[trial_output(start - 1)] = code >= dac_level(plates[9:0], plates[REDUNDANT]);
+            plates[trial_output(start)] = 1'b1;
+
+            // bit 3 held through b9 to r
+            if (start <= 10)
+                plates[3] = 1'b1;
+            else if (start == 11)
+                plates[3] = 1'b0;
+        end
+        return plates;
     endfunction
 
     task automatic expect_bit(input string name, input logic seen, input logic want,
@@ -264,14 +303,14 @@ module sar_register_tb;
     endtask
 
     task automatic check_half(input bit high);
-        logic [9:0] want_bits;
-        string      half;
+        logic [10:0] want;
+        string       half;
 
         if (running && rst_n === 1'b1) begin
             half = high ? "high" : "low";
 
             expect_bit("sample_top", sample_top, cycle <= 3, top_fails);
-            expect_bit("conv", conv, cycle >= 5 && cycle <= 14, conv_fails);
+            expect_bit("conv", conv, cycle >= 5, conv_fails);
             expect_bit("valid", valid, cycle == 0 && valid_due, valid_fails);
 
             // sample is not judged in the high half of cycle 0. It is high
@@ -280,12 +319,14 @@ module sar_register_tb;
             if (!(cycle == 0 && high))
                 expect_bit("sample", sample, cycle <= 3 || (cycle == 4 && high), sample_fails);
 
-            want_bits = trial_bits(cycle, sampled);
+            // the last trial is held through cycle 0 after a conversion
+            want = cycle == 0 && valid_due ? trial_outputs(15, result) : trial_outputs(cycle, sampled);
             checks++;
-            if (bits !== want_bits) begin
+            if (bits !== want[9:0]) begin
                 bits_fails++;
-                fail($sformatf("bits %b in the %s half, expected %b", bits, half, want_bits));
+                fail($sformatf("bits %b in the %s half, expected %b", bits, half, want[9:0]));
             end
+            expect_bit("r", r, want[REDUNDANT], r_fails);
 
             if (loaded) begin
                 checks++;
@@ -314,7 +355,7 @@ module sar_register_tb;
     // ------------------------------------------------------------------------
 
     // Reset is synchronous, so outputs may move only at a clock edge.
-    always @(bits or conv or sample or sample_top or data or valid) begin
+    always @(bits or r or conv or sample or sample_top or data or valid) begin
         checks++;
         if ($realtime != last_edge) begin
             edge_fails++;
@@ -352,9 +393,9 @@ module sar_register_tb;
     task automatic finish_bench();
         if (failures > MAX_PRINTED)
             $display("%0d more failures not printed", failures - MAX_PRINTED);
-        $display("by check: data %0d, valid %0d, bits %0d, sample_top %0d, sample %0d, conv %0d, overlap %0d, edges %0d",
-                 data_fails, valid_fails, bits_fails, top_fails, sample_fails, conv_fails,
-                 overlap_fails, edge_fails);
+        $display("by check: data %0d, valid %0d, bits %0d, r %0d, sample_top %0d, sample %0d, conv %0d, overlap %0d, edges %0d",
+                 data_fails, valid_fails, bits_fails, r_fails, top_fails, sample_fails,
+                 conv_fails, overlap_fails, edge_fails);
         $display("summary failures %0d checks %0d conversions %0d", failures, checks, checked);
         $display("sar_register_tb complete");
         $finish;

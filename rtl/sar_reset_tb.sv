@@ -20,7 +20,7 @@ module sar_reset_tb;
     localparam int  CONVERSIONS   = 4;
     localparam int  NOISE_SEED    = 104729;
     localparam int  MAX_PRINTED   = 20;
-    localparam int  WIDTH         = 24;
+    localparam int  WIDTH         = 25;
 
     // ------------------------------------------------------------------------
     // Register under test
@@ -32,6 +32,7 @@ module sar_reset_tb;
     logic       rst_n = 1'b0;
     logic       comp  = 1'b0;
     logic [9:0] bits;
+    logic       r;
     logic       conv;
     logic       sample;
     logic       sample_top;
@@ -43,6 +44,7 @@ module sar_reset_tb;
         .rst_n      (rst_n),
         .comp       (comp),
         .bits       (bits),
+        .r          (r),
         .conv       (conv),
         .sample     (sample),
         .sample_top (sample_top),
@@ -50,7 +52,7 @@ module sar_reset_tb;
         .valid      (valid)
     );
 
-    wire [WIDTH-1:0] outputs = {bits, conv, sample, sample_top, data, valid};
+    wire [WIDTH-1:0] outputs = {bits, r, conv, sample, sample_top, data, valid};
 
     integer noise_seed = NOISE_SEED;
     logic   decision;
@@ -85,8 +87,8 @@ module sar_reset_tb;
         if (count > 0)
             unknown_checks++;
         if (count > 0 && unknown_checks <= MAX_PRINTED)
-            $display("UNKNOWN %0.3f ns, %s: bits %b conv %b sample %b sample_top %b data %b valid %b",
-                     $realtime, when, bits, conv, sample, sample_top, data, valid);
+            $display("UNKNOWN %0.3f ns, %s: bits %b r %b conv %b sample %b sample_top %b data %b valid %b",
+                     $realtime, when, bits, r, conv, sample, sample_top, data, valid);
     endtask
 
     // ------------------------------------------------------------------------

@@ -15,7 +15,7 @@ PERIMETER_CAP = 0.040      # fF/um, cap_cmim typical
 UNIT_SIDE     = 6.0        # um
 GRID          = 0.01       # um, the generator centres its device on the 0.005 um grid
 
-MSB_BITS = [(9, 32), (8, 16), (7, 8), (6, 4), (5, 2), (4, 1), ("e", 1)]
+MSB_BITS = [(9, 31), (8, 16), (7, 8), (6, 4), (5, 2), ("r", 1), (4, 1), ("e", 1)]
 LSB_BITS = [(3, 8), (2, 4), (1, 2), (0, 1), ("t", 1)]
 SIDES    = ["p", "n"]
 

@@ -269,7 +269,7 @@ def report(extracted, reset, parameters):
 # Each MSB unit's coupling onto its own top plate
 # -----------------------------------------------------------------------------
 
-UNIT_NET = re.compile(r"([ut])([pn])([0-9e])_([0-9]{2})")
+UNIT_NET = re.compile(r"([ut])([pn])([0-9er])_([0-9]{2})")
 
 
 def unit_couplings(path):

@@ -4,13 +4,15 @@
 # =============================================================================
 
 import argparse
+import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cuyo.transfer import bit_weights, inl, read_plates
+from cuyo.records import RecordError
+from cuyo.transfer import inl, read_plates, trial_weights
 
 
 def main():
@@ -22,9 +24,13 @@ def main():
     arguments = parser.parse_args()
 
     codes = np.arange(1, 1024)
-    curves = {label: inl(bit_weights(read_plates(path)))
-              for path, label in [(arguments.unit, "bridge of one unit"),
-                                  (arguments.sized, "sized bridge")]}
+    try:
+        curves = {label: inl(trial_weights(read_plates(path)))
+                  for path, label in [(arguments.unit, "bridge of one unit"),
+                                      (arguments.sized, "sized bridge")]}
+    except RecordError as error:
+        print(f"plot_linearity: {error}", file=sys.stderr)
+        return 1
 
     # the sized bridge again on its own scale, which the unit bridge hides
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
@@ -41,7 +47,8 @@ def main():
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(arguments.output)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

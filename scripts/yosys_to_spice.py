@@ -29,11 +29,11 @@ def read_pin_orders(kit_netlist):
 # Net names
 # ----------------------------------------------------------------------------
 
-def wire_bit_names(name, wire, prefixes):
+def wire_bit_names(name, wire, prefixes, renames=None):
     width = len(wire["bits"])
     offset = wire.get("offset", 0)
     if width == 1 and "offset" not in wire:
-        return [name]
+        return [(renames or {}).get(name, name)]
     stem = prefixes.get(name, name + "_")
     indices = range(offset, offset + width)
     if wire.get("upto"):
@@ -41,11 +41,18 @@ def wire_bit_names(name, wire, prefixes):
     return [f"{stem}{index}" for index in indices]
 
 
-def name_nets(module, prefixes):
+def name_nets(module, prefixes, renames):
+    for port in renames:
+        wire = module["ports"].get(port)
+        if wire is None:
+            sys.exit(f"--rename {port}: no such port")
+        if len(wire["bits"]) != 1 or "offset" in wire:
+            sys.exit(f"--rename {port}: not a one-bit port, use --prefix")
+
     names = {}
     ports = {}
     for port, wire in module["ports"].items():
-        bit_names = wire_bit_names(port, wire, prefixes)
+        bit_names = wire_bit_names(port, wire, prefixes, renames)
         for bit, bit_name in zip(wire["bits"], bit_names):
             if isinstance(bit, str):
                 sys.exit(f"port {port} is tied to a constant, add a tie cell")
@@ -88,13 +95,17 @@ def main():
     parser.add_argument("--prefix", action="append", default=[],
                         metavar="VECTOR=STEM",
                         help="name the bits of a vector port STEM<index>")
+    parser.add_argument("--rename", action="append", default=[],
+                        metavar="PORT=NET",
+                        help="name the net of a one-bit port NET")
     args = parser.parse_args()
 
     prefixes = dict(item.split("=", 1) for item in args.prefix)
+    renames = dict(item.split("=", 1) for item in args.rename)
     modules = json.loads(Path(args.netlist).read_text())["modules"]
     module = modules[args.top]
     orders = read_pin_orders(args.kit)
-    names, ports = name_nets(module, prefixes)
+    names, ports = name_nets(module, prefixes, renames)
 
     lines = []
     for index, (_, cell) in enumerate(sorted(module["cells"].items()), 1):

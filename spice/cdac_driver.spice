@@ -43,9 +43,9 @@ xoff  vdd vss ngate nmos_off       cdac_driver_inv
 * Driver array
 *------------------------------------------------------------------------------
 
-.subckt cdac_driver vdd vss vref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 conv
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt
-+ bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt
+.subckt cdac_driver vdd vss vref b9 b8 b7 b6 b5 br b4 b3 b2 b1 b0 conv
++ bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bp3 bp2 bp1 bp0 bpt
++ bn9 bn8 bn7 bn6 bn5 bnr bn4 bne bn3 bn2 bn1 bn0 bnt
 
 * Conversion enable
 xconv    vdd vss conv conv_b cdac_driver_inv
@@ -114,6 +114,17 @@ xnobp5   bp5     ng_bp5    vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=
 xgbn5    vdd vss down5 up5 pg_bn5 ng_bn5 cdac_driver_gating
 xpobn5   bn5     pg_bn5    vref  vref  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xnobn5   bn5     ng_bn5    vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* Redundant trial r, one unit, sized as bit 4
+xbir     vdd vss br br_b cdac_driver_inv
+xupr     vdd vss conv_d_b br_b upr cdac_driver_nor2
+xdownr   vdd vss conv_d_b br downr cdac_driver_nor2
+xgbpr    vdd vss upr downr pg_bpr ng_bpr cdac_driver_gating
+xpobpr   bpr     pg_bpr    vref  vref  sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xnobpr   bpr     ng_bpr    vss   vss   sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xgbnr    vdd vss downr upr pg_bnr ng_bnr cdac_driver_gating
+xpobnr   bnr     pg_bnr    vref  vref  sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xnobnr   bnr     ng_bnr    vss   vss   sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 xbi4     vdd vss b4 b4_b cdac_driver_inv
 xup4     vdd vss conv_d_b b4_b up4 cdac_driver_nor2
@@ -209,6 +220,7 @@ xwbp8    bp8    vss   cparasitic  c=3f
 xwbp7    bp7    vss   cparasitic  c=3f
 xwbp6    bp6    vss   cparasitic  c=3f
 xwbp5    bp5    vss   cparasitic  c=3f
+xwbpr    bpr    vss   cparasitic  c=3f
 xwbp4    bp4    vss   cparasitic  c=3f
 xwbpe    bpe    vss   cparasitic  c=3f
 xwbp3    bp3    vss   cparasitic  c=3f
@@ -221,6 +233,7 @@ xwbn8    bn8    vss   cparasitic  c=3f
 xwbn7    bn7    vss   cparasitic  c=3f
 xwbn6    bn6    vss   cparasitic  c=3f
 xwbn5    bn5    vss   cparasitic  c=3f
+xwbnr    bnr    vss   cparasitic  c=3f
 xwbn4    bn4    vss   cparasitic  c=3f
 xwbne    bne    vss   cparasitic  c=3f
 xwbn3    bn3    vss   cparasitic  c=3f

@@ -19,19 +19,19 @@
 * Sampling and array
 * ---------------------------------------------------------------------------
 Xsampler vdd vss vinp vinn vcm sample sample_top top_p top_n reset_n
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bn9 bn8 bn7 bn6 bn5 bn4 bne sampler
++ bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bn9 bn8 bn7 bn6 bn5 bnr bn4 bne sampler
 
 * lsb resets at the array's lsb pins, on the sampler's reset_n
 Xrlp lsb_p reset_n vss lsb_reset
 Xrln lsb_n reset_n vss lsb_reset
 
 Xcdac vss top_p top_n lsb_p lsb_n
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt
-+ bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt cdac
++ bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bp3 bp2 bp1 bp0 bpt
++ bn9 bn8 bn7 bn6 bn5 bnr bn4 bne bn3 bn2 bn1 bn0 bnt cdac
 
-Xdriver vdd vss vref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 conv
-+ bp9 bp8 bp7 bp6 bp5 bp4 bpe bp3 bp2 bp1 bp0 bpt
-+ bn9 bn8 bn7 bn6 bn5 bn4 bne bn3 bn2 bn1 bn0 bnt cdac_driver
+Xdriver vdd vss vref b9 b8 b7 b6 b5 br b4 b3 b2 b1 b0 conv
++ bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bp3 bp2 bp1 bp0 bpt
++ bn9 bn8 bn7 bn6 bn5 bnr bn4 bne bn3 bn2 bn1 bn0 bnt cdac_driver
 
 * ---------------------------------------------------------------------------
 * Comparator
@@ -45,7 +45,7 @@ Xlatch vdd vss clk outp outn comp latch
 * ---------------------------------------------------------------------------
 * Register
 * ---------------------------------------------------------------------------
-Xregister clk rst_n comp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 conv sample sample_top
+Xregister clk rst_n comp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 br conv sample sample_top
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd vss sar_register
 
 * ---------------------------------------------------------------------------
@@ -65,6 +65,7 @@ Xwire_b8         b8         vss  cparasitic c=10f
 Xwire_b7         b7         vss  cparasitic c=10f
 Xwire_b6         b6         vss  cparasitic c=10f
 Xwire_b5         b5         vss  cparasitic c=10f
+Xwire_br         br         vss  cparasitic c=10f
 Xwire_b4         b4         vss  cparasitic c=10f
 Xwire_b3         b3         vss  cparasitic c=10f
 Xwire_b2         b2         vss  cparasitic c=10f

@@ -5,20 +5,24 @@
 import pytest
 
 TOTAL_UNITS = 65.0
+UNITS       = {"9": 31, "8": 16, "7": 8, "6": 4, "5": 2, "r": 1, "4": 1, "e": 1}
+LSB_UNITS   = {"3": 8, "2": 4, "1": 2, "0": 1, "t": 1}
 
 
 def plates_with(lsb_scale=1.0, bit_scale=None):
-    """Ideal plate transfers of the 6+4 array, with the LSB segment scaled."""
-    bit_scale = bit_scale or {}
+    """Ideal plate transfers of the array with r, with the LSB segment scaled.
+
+    bit_scale scales a trial's plates on both sides, keyed by trial name
+    (9 to 0 as numbers or strings, and "r").
+    """
+    scale = {str(name): value for name, value in (bit_scale or {}).items()}
     plates = {}
     for side in "pn":
-        for bit in range(4, 10):
-            plates[f"b{side}{bit}"] = 2 ** (bit - 4) / TOTAL_UNITS * bit_scale.get(bit, 1.0)
-        for bit in range(4):
-            plates[f"b{side}{bit}"] = (2 ** bit / 16 / TOTAL_UNITS * lsb_scale
-                                       * bit_scale.get(bit, 1.0))
-        plates[f"b{side}e"] = 1 / TOTAL_UNITS
-        plates[f"b{side}t"] = 1 / 16 / TOTAL_UNITS * lsb_scale
+        for name, units in UNITS.items():
+            plates[f"b{side}{name}"] = units / TOTAL_UNITS * scale.get(name, 1.0)
+        for name, units in LSB_UNITS.items():
+            plates[f"b{side}{name}"] = (units / 16 / TOTAL_UNITS * lsb_scale
+                                        * scale.get(name, 1.0))
     return plates
 
 

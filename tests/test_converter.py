@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from conftest import plates_with
-from cuyo.converter import (TERMS, SarModel, ideal_plates, input_ktc_noise, ktc_noise,
-                            noise_power, noise_shares, sine_codes, sndr_db)
-from cuyo.transfer import ideal_code
+from cuyo.converter import (SAMPLED_PLATES, TERMS, SarModel, ideal_plates, input_ktc_noise,
+                            ktc_noise, noise_power, noise_shares, sine_codes, sndr_db)
+from cuyo.transfer import TRIALS, ideal_code
 
 EIGHT_INPUTS = -0.85 + np.arange(8) * 1.7 / 7
 LSB = 1.8 / 1024
@@ -35,11 +35,81 @@ def test_doubled_bit_weight_moves_codes():
     assert np.any(convert(model, EIGHT_INPUTS) != ideal_code(EIGHT_INPUTS))
 
 
+@pytest.mark.parametrize("name", TRIALS)
+def test_doubled_plate_moves_codes(name):
+    inputs = (np.arange(-512, 512) + 0.5) * LSB
+    model = SarModel(plates_with(bit_scale={name: 2.0}))
+    assert np.any(convert(model, inputs) != ideal_code(inputs))
+
+
+def test_ideal_array_transitions():
+    model = SarModel(plates_with())
+    expected = (np.arange(1, 1024) * LSB - 0.9) * model.gain_p
+    assert model.transitions() == pytest.approx(expected, rel=0, abs=1e-12)
+
+
+def test_model_refuses_plates_without_r():
+    plates = plates_with()
+    del plates["bnr"]
+    with pytest.raises(ValueError, match="bnr"):
+        SarModel(plates)
+
+
+def test_ideal_plates_hold_r():
+    plates = ideal_plates(0.64, 0.64)
+    assert plates["bp9"] == pytest.approx(0.31)
+    assert plates["bpr"] == plates["bp4"] == plates["bpe"] == pytest.approx(0.01)
+    assert plates["bnt"] == pytest.approx(0.01 / 16)
+
+
+# -----------------------------------------------------------------------------
+# DAC error within the redundancy
+# -----------------------------------------------------------------------------
+
+SWEEP = (np.arange(102400) + 0.5) * 0.01 * LSB - 0.9
+TOLERANCE = {"9": (-8, 24), "8": (-8, 8), "7": (-8, 8), "6": (-8, 8), "5": (-8, 8), "r": (-8, 8)}
+
+
+def wrong_codes(name, error_lsb):
+    """Codes off the ideal over the whole range, 0.01 LSB apart, with one trial's level moved."""
+    plates = ideal_plates(0.76, 0.76)
+    lsb_level = 0.9 * (plates["bp0"] + plates["bn0"])
+    model = SarModel(plates, dac_error_v={name: error_lsb * lsb_level})
+    return int(np.count_nonzero(convert(model, SWEEP) != ideal_code(SWEEP)))
+
+
+@pytest.mark.parametrize("name", TOLERANCE)
+def test_dac_error_at_the_edges_gives_exact_codes(name):
+    low, high = TOLERANCE[name]
+    assert wrong_codes(name, low) == 0
+    assert wrong_codes(name, high) == 0
+
+
+@pytest.mark.parametrize("name", TOLERANCE)
+def test_dac_error_just_beyond_the_edges_gives_wrong_codes(name):
+    # one sweep step beyond each edge, and the sweep is offset by half a
+    # step, so one input lands in the window of wrong codes
+    low, high = TOLERANCE[name]
+    assert wrong_codes(name, low - 0.01) > 0
+    assert wrong_codes(name, high + 0.01) > 0
+
+
+@pytest.mark.parametrize("name", ["4", "3", "2", "1", "0"])
+def test_trials_after_r_have_no_redundancy(name):
+    assert wrong_codes(name, 0.01) > 0
+    assert wrong_codes(name, -0.01) > 0
+
+
+def test_dac_error_refuses_unknown_trial():
+    with pytest.raises(ValueError, match="no trial named 'e'"):
+        SarModel(plates_with(), dac_error_v={"e": 1e-3})
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_offset_moves_codes_by_its_sign(sign):
     inputs = (np.arange(-500, 500, 37) + 0.5) * LSB
     plates = plates_with()
-    gain = sum(plates[f"bp{name}"] for name in ["9", "8", "7", "6", "5", "4", "e"])
+    gain = sum(plates[f"bp{name}"] for name in SAMPLED_PLATES)
     model = SarModel(plates, offset_v=sign * gain * LSB)
     assert np.all(convert(model, inputs) == ideal_code(inputs) - sign)
 
@@ -113,7 +183,7 @@ def test_memory_wraps_a_record_without_previous_input():
     plates = plates_with()
     moved = (held_values(SarModel(plates, memory_alpha=1e-3), STEPS)
              - held_values(SarModel(plates), STEPS))
-    gain = sum(plates[f"bp{name}"] for name in ["9", "8", "7", "6", "5", "4", "e"])
+    gain = sum(plates[f"bp{name}"] for name in SAMPLED_PLATES)
     assert moved[0] == pytest.approx(1e-3 * gain * (STEPS[0] - STEPS[-1]), abs=1e-15)
 
 

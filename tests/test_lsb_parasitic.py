@@ -169,7 +169,7 @@ def test_missing_array_fails_with_message(tmp_path):
 # Each MSB unit's coupling onto its own top plate
 # -----------------------------------------------------------------------------
 
-MSB_UNITS = {"9": 32, "8": 16, "7": 8, "6": 4, "5": 2, "4": 1, "e": 1}
+MSB_UNITS = {"9": 31, "8": 16, "7": 8, "6": 4, "5": 2, "r": 1, "4": 1, "e": 1}
 
 
 def units_cell(path, rim=None, track=None, bus_ff=0.32, drop=(), extra=()):
@@ -208,13 +208,16 @@ def test_unit_parts_and_spread(tmp_path):
     result = run_units(path)
     assert result.returncode == 0, result.stderr
     rows = {line.split()[0]: [float(v) for v in line.split()[1:]]
-            for line in result.stdout.splitlines() if re.match(r"u[pn][0-9e]_", line)}
+            for line in result.stdout.splitlines() if re.match(r"u[pn][0-9er]_", line)}
     assert len(rows) == 128
-    assert rows["up9_05"] == pytest.approx([0.700, 0.001, 0.01, 0.711, 0.0])
+    assert rows["up9_05"] == pytest.approx([0.700, 0.001, 0.32 / 31, 0.701 + 0.32 / 31, 0.0],
+                                           abs=1e-4)
     assert rows["un5_01"] == pytest.approx([0.688, 0.011, 0.16, 0.859, 0.0])
     assert rows["up4_00"][2] == pytest.approx(0.32)
-    # bit 4's one unit takes its whole bus, bit 9's units a 32nd each
-    assert figure(result.stdout, "unit_spread_ff") == pytest.approx(1.009 - 0.699, abs=1e-4)
+    assert rows["upr_00"][2] == pytest.approx(0.32)
+    # bit 4's and r's one unit take their whole bus, bit 9's units a 31st each
+    assert figure(result.stdout, "unit_spread_ff") == pytest.approx(1.009 - 0.689 - 0.32 / 31,
+                                                                    abs=1e-4)
 
 
 @pytest.mark.parametrize("high", ["p9_00", "n4_00"])
@@ -249,7 +252,7 @@ def test_unit_input_that_cannot_be_read_fails(tmp_path, case, message):
     if case == "missing":
         path = tmp_path / "none.spice"
     elif case == "unit_gone":
-        units_cell(path, drop=("p9_31",))
+        units_cell(path, drop=("p9_30",))
     elif case == "stranger":
         units_cell(path, extra=["X999 top_p up9_40 cap_cmim w=6u l=6u"])
     else:

@@ -81,3 +81,14 @@ def test_main_fails_without_model_record(tmp_path, capsys):
     assert model_full.main([str(tmp_path), "fast_hot"]) == 1
     assert "model.json" in capsys.readouterr().err
     assert not (tmp_path / "summary.txt").exists()
+
+
+def test_main_fails_on_plates_without_r(tmp_path, capsys):
+    plates = plates_with()
+    del plates["bpr"], plates["bnr"]
+    run = tmp_path / "typical/sim/spec/model_sndr/typical"
+    run.mkdir(parents=True)
+    (run / "model.json").write_text(json.dumps(parameters(plates=plates)))
+    assert model_full.main([str(tmp_path), "typical"]) == 1
+    assert "model.json: plates lack bpr, bnr" in capsys.readouterr().err
+    assert not (tmp_path / "summary.txt").exists()

@@ -1,38 +1,54 @@
 # =============================================================================
-# test_model_sndr.py    Model bench on canned block records
+# test_model_sndr.py    Model benches on canned block records
 # =============================================================================
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from conftest import plates_with, write_plates
-from cuyo import model_sndr
+from cuyo import model_codes, model_sndr
 from cuyo.records import RecordError
+
+CASES = Path(__file__).parent / "cases"
 
 TAU_ROWS = "".join(f"{0.05 + k * 0.8 / 6:.6f} {0.03 + 0.01 * k:.4f}\n" for k in range(7))
 NOISE_LOG = "preamp_gain = 5.4\nnoise_uv = 150.0\n"
 MEMORY_LOG = ("memory_step_v = 0.499219\nmemory_residue_uv = 153.3\n"
               "top_residue_step_uv = 159.8\ntop_residue_flat_uv = 6.4\n")
+OFFSET_LOG = "offset_mv = -0.05\n"
 
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
-    """A run folder whose benches return canned records instead of ngspice."""
-    logs = {"benches/comp_noise.sp": NOISE_LOG, "benches/top_memory.sp": MEMORY_LOG}
+    """A run folder whose benches return canned records instead of ngspice.
+
+    The weights entry holds the text of the weight record, and the others
+    the logs of the benches.
+    """
+    records = {"benches/comp_noise.sp": NOISE_LOG, "benches/top_memory.sp": MEMORY_LOG,
+               "benches/comp_offset.sp": OFFSET_LOG, "weights": None}
 
     def run_bench(deck, folder):
         folder.mkdir(parents=True, exist_ok=True)
         if deck == "benches/cdac_linearity.sp":
-            write_plates(folder / "weights.txt", plates_with())
+            if records["weights"] is None:
+                write_plates(folder / "weights.txt", plates_with())
+            else:
+                (folder / "weights.txt").write_text(records["weights"])
         if deck == "benches/sampler_tracking.sp":
             (folder / "tau.txt").write_text(TAU_ROWS)
-        return logs.get(deck, "")
+        if deck == "benches/adc_dc.sp":
+            (folder / "codes.txt").write_text((CASES / "codes_typical.txt").read_text())
+        return records.get(deck, "")
 
     monkeypatch.setattr(model_sndr, "run_bench", run_bench)
+    monkeypatch.setattr(model_codes, "run_bench", run_bench)
     for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_TEMP", "27"),
                         ("SIGNOFF_VREF", "0.9"), ("SIGNOFF_CAP", "typ"), ("SIGNOFF_SEED", "")]:
         monkeypatch.setenv(name, value)
-    return logs
+    return records
 
 
 def figures(text):
@@ -100,3 +116,41 @@ def test_model_sndr_fails_without_residue(signoff_run, capsys, log):
     captured = capsys.readouterr()
     assert "memory_residue_uv" in captured.err
     assert "sndr_db" not in captured.out
+
+
+@pytest.mark.parametrize("case", ["weights_missing_r.txt", "weights_missing_bnr.txt",
+                                  "weights_truncated.txt", "weights_garbled.txt"])
+def test_model_sndr_fails_on_bad_weights(signoff_run, capsys, case):
+    signoff_run["weights"] = (CASES / case).read_text()
+    assert model_sndr.main() == 1
+    captured = capsys.readouterr()
+    assert "cdac_linearity/weights.txt:" in captured.err
+    assert "sndr_db" not in captured.out
+
+
+# -----------------------------------------------------------------------------
+# Model codes against the transistor codes
+# -----------------------------------------------------------------------------
+
+def test_model_codes_match_transistor_codes(signoff_run, capsys):
+    assert model_codes.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert [int(found[f"model_code_{index}"]) for index in range(8)] == [
+        28, 166, 304, 442, 581, 719, 857, 995]
+    assert found["code_delta_lsb"] == "0"
+
+
+def test_model_codes_see_a_doubled_plate(signoff_run, capsys, tmp_path):
+    doubled = write_plates(tmp_path / "doubled_r.txt", plates_with(bit_scale={"r": 2.0}))
+    signoff_run["weights"] = doubled.read_text()
+    assert model_codes.main() == 0
+    assert int(figures(capsys.readouterr().out)["code_delta_lsb"]) > 0
+
+
+@pytest.mark.parametrize("case", ["weights_missing_r.txt", "weights_garbled.txt"])
+def test_model_codes_fail_on_bad_weights(signoff_run, capsys, case):
+    signoff_run["weights"] = (CASES / case).read_text()
+    assert model_codes.main() == 1
+    captured = capsys.readouterr()
+    assert "cdac_linearity/weights.txt:" in captured.err
+    assert "code_delta_lsb" not in captured.out

@@ -68,9 +68,13 @@ def test_codes_post_prints_error(tmp_path, monkeypatch, capsys):
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, words", [
-    ("weights_garbled.txt",       "weights_garbled.txt:3"),
-    ("weights_missing_plate.txt", "missing bn0"),
-    ("weights_one_top.txt",       "weights_one_top.txt:2"),
+    ("weights_garbled.txt",       "weights_garbled.txt:3: '1.23O8e-01' is not a number"),
+    ("weights_missing_plate.txt", "weights_missing_plate.txt:25: file ends here, missing bn0$"),
+    ("weights_missing_r.txt",     "weights_missing_r.txt:24: file ends here, missing bpr, bnr$"),
+    ("weights_missing_bnr.txt",   "weights_missing_bnr.txt:25: file ends here, missing bnr$"),
+    ("weights_truncated.txt",     "weights_truncated.txt:13: file ends here, missing bn9, bn8"),
+    ("weights_one_top.txt",       "weights_one_top.txt:2: expected a name and 2 values"),
+    ("no_such_file.txt",          "no_such_file.txt: file is missing"),
 ])
 def test_bad_weight_records_fail(case, words):
     with pytest.raises(RecordError, match=words):
@@ -81,8 +85,20 @@ def test_linearity_post_prints_figures(tmp_path, monkeypatch, capsys):
     write_plates(tmp_path / "weights.txt", plates_with(lsb_scale=0.94))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert linearity.main() == 0
-    printed = capsys.readouterr().out
-    assert "sawtooth_lsb = 0.88" in printed
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"inl_lsb", "sawtooth_lsb", "boundary_dnl_lsb", "segment_dnl_lsb",
+                            "carry_dnl_lsb", "dnl_lsb"}
+    assert float(printed["sawtooth_lsb"]) == pytest.approx(0.888, abs=0.001)
+
+
+@pytest.mark.parametrize("case", ["weights_missing_r.txt", "weights_garbled.txt"])
+def test_linearity_post_fails_on_bad_record(tmp_path, monkeypatch, capsys, case):
+    (tmp_path / "weights.txt").write_text((CASES / case).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert linearity.main() == 1
+    captured = capsys.readouterr()
+    assert "weights.txt:" in captured.err
+    assert captured.out == ""
 
 
 def test_linearity_post_fails_without_file(tmp_path, monkeypatch, capsys):

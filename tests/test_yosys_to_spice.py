@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -97,3 +98,64 @@ def test_open_input_is_refused(tmp_path):
                              "--top", "top"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "pin A of cell_inv is not connected" in result.stderr
+
+
+def test_one_bit_port_renamed(tmp_path):
+    result, output = convert(tmp_path, "--ports", "data out", "--rename", "out=q")
+    assert result.returncode == 0, result.stderr
+    assert subckt_line(output.read_text()) == [".subckt", "top", "d1", "d0", "q", "vdd", "vss"]
+
+
+def test_rename_of_a_vector_is_refused(tmp_path):
+    result, _ = convert(tmp_path, "--rename", "data=x")
+    assert result.returncode != 0
+    assert "--rename data: not a one-bit port" in result.stderr
+
+
+def test_rename_of_a_missing_port_is_refused(tmp_path):
+    result, _ = convert(tmp_path, "--rename", "carry=c")
+    assert result.returncode != 0
+    assert "--rename carry: no such port" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Register views
+# ----------------------------------------------------------------------------
+
+# Ports of the routed register in the order that its netlist lists them
+ROUTED_PORTS = [("clk", "input", 1), ("comp", "input", 1), ("conv", "output", 1),
+                ("r", "output", 1), ("rst_n", "input", 1), ("sample", "output", 1),
+                ("sample_top", "output", 1), ("valid", "output", 1),
+                ("bits", "output", 10), ("data", "output", 10)]
+
+
+def flow_options():
+    """Options that the cell netlist rule of flow/flow.mk gives the script."""
+    text = (ROOT / "flow/flow.mk").read_text().replace("\\\n", " ")
+    for line in text.splitlines():
+        if "scripts/yosys_to_spice.py $<" in line:
+            return shlex.split(line.split("$@", 1)[1])
+    raise AssertionError("flow/flow.mk runs no scripts/yosys_to_spice.py")
+
+
+def test_cell_netlist_pins_match_the_cosimulation_view(tmp_path):
+    # Instances connect to the register by position, so both views must
+    # list the same pins in the same order.
+    ports = {}
+    bit = 2
+    for name, direction, width in ROUTED_PORTS:
+        ports[name] = {"direction": direction, "bits": list(range(bit, bit + width))}
+        bit += width
+    path = tmp_path / "sar_register.json"
+    path.write_text(json.dumps({"modules": {"sar_register": {
+        "ports": ports, "netnames": {}, "cells": {}}}}))
+    kit = tmp_path / "kit.spice"
+    kit.write_text(KIT)
+    output = tmp_path / "cells.spice"
+
+    result = subprocess.run([sys.executable, SCRIPT, path, kit, output, *flow_options()],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    cosim = (ROOT / "spice/sar_register_cosim.spice").read_text()
+    assert subckt_line(output.read_text()) == subckt_line(cosim)

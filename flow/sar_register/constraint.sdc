@@ -41,20 +41,20 @@ set_input_delay -clock clk -min 0.0                     [get_ports rst_n]
 # valid 1 ns after the clock edge at the clk port, clock tree included.
 # sample comes from the falling-edge flop and gets the same 1 ns after the
 # falling edge.
-set_output_delay -clock clk -max [expr {$clk_period - 1.0}] [get_ports {bits[*] conv sample_top}]
-set_output_delay -clock clk -min 0.0                        [get_ports {bits[*] conv sample_top}]
+set_output_delay -clock clk -max [expr {$clk_period - 1.0}] [get_ports {bits[*] r conv sample_top}]
+set_output_delay -clock clk -min 0.0                        [get_ports {bits[*] r conv sample_top}]
 set_output_delay -clock clk -clock_fall -max [expr {$clk_period - 1.0}] [get_ports sample]
 set_output_delay -clock clk -clock_fall -min 0.0                        [get_ports sample]
 
 # Gate loads in pF from the driver and sampler netlists (1.54 fF for each
 # um of gate width at 0.13 um, from sg13g2_inv_1), plus the wire estimates
 # of the top level
-#   bits[9:4]   inverter and NOR2, 4.0 um               6 fF + 10 fF wire
-#   bits[3:0]   inverter, NOR2 and NAND2, 6.0 um        9 fF + 10 fF wire
-#   conv        inverter, NAND2 and a 1 um long delay   16 fF + 20 fF wire
-#   sample      first buffer stage, 3.0 um              5 fF + 15 fF wire
-#   sample_top  first buffer stage, 1.5 um              2 fF + 15 fF wire
-set_load 0.016 [get_ports {bits[9] bits[8] bits[7] bits[6] bits[5] bits[4]}]
+#   bits[9:4], r  inverter and NOR2, 4.0 um               6 fF + 10 fF wire
+#   bits[3:0]     inverter, NOR2 and NAND2, 6.0 um        9 fF + 10 fF wire
+#   conv          inverter, NAND2 and a 1 um long delay   16 fF + 20 fF wire
+#   sample        first buffer stage, 3.0 um              5 fF + 15 fF wire
+#   sample_top    first buffer stage, 1.5 um              2 fF + 15 fF wire
+set_load 0.016 [get_ports {bits[9] bits[8] bits[7] bits[6] bits[5] bits[4] r}]
 set_load 0.019 [get_ports {bits[3] bits[2] bits[1] bits[0]}]
 set_load 0.036 [get_ports conv]
 set_load 0.020 [get_ports sample]

@@ -4,11 +4,11 @@
 
 import numpy as np
 
-from .transfer import BITS, CODES
+from .transfer import CODE_WEIGHTS, HELD_TRIAL, HOLDS_BIT_3, PLATE_NAMES, TRIALS, transitions
 
-BOLTZMANN   = 1.380649e-23
-MSB_PLATES  = [f"{i}" for i in range(9, 3, -1)] + ["e"]
-TERMS       = ("ktc", "comparator", "mismatch", "tracking", "memory")
+BOLTZMANN      = 1.380649e-23
+SAMPLED_PLATES = ("9", "8", "7", "6", "5", "r", "4", "e")
+TERMS          = ("ktc", "comparator", "mismatch", "tracking", "memory")
 
 
 # -----------------------------------------------------------------------------
@@ -16,16 +16,27 @@ TERMS       = ("ktc", "comparator", "mismatch", "tracking", "memory")
 # -----------------------------------------------------------------------------
 
 class SarModel:
-    """Bit-by-bit search on measured plate transfers.
+    """Redundant search on measured plate transfers.
 
-    With a_p,k the transfer from bottom plate k to top_p (a_n,k likewise),
-    S = sum of a over the sampled plates (MSB bits and E), the trial bit is kept when
+    With a_p,x the transfer from bottom plate x to top_p (a_n,x likewise),
+    W_x = a_p,x + a_n,x and S the sum of a over the sampled plates, trial j
+    is kept when
 
-        S_p vinp - S_n vinn + noise > vref (sum b_i (a_p,i + a_n,i) - sum a_n,i - a_n,t) + offset
+        S_p vinp - S_n vinn + noise > vref (sum of W over kept trials + W_j
+                                            + W_3 while bit 3 is held - zero)
+                                      + offset + dac_error_j
+
+    with zero the sum of a_n over the eleven trial plates and T. The code is
+    the sum of the kept trials' code weights. dac_error_v maps a trial's name
+    to a level error in volts at the top plates, as a DAC or reference that
+    has not settled at that trial's decision would leave.
     """
 
     def __init__(self, plates, vref=0.9, offset_v=0.0, comparator_noise_v=0.0,
-                 ktc_noise_v=0.0, tau_table=None, memory_alpha=0.0):
+                 ktc_noise_v=0.0, tau_table=None, memory_alpha=0.0, dac_error_v=None):
+        missing = [name for name in PLATE_NAMES if name not in plates]
+        if missing:
+            raise ValueError(f"plate transfers lack {', '.join(missing)}")
         self.plates = dict(plates)
         self.vref = vref
         self.offset = offset_v
@@ -33,15 +44,16 @@ class SarModel:
         self.ktc_noise = ktc_noise_v
         self.tau_table = tau_table
         self.memory_alpha = memory_alpha
-        self.gain_p = sum(plates[f"bp{name}"] for name in MSB_PLATES)
-        self.gain_n = sum(plates[f"bn{name}"] for name in MSB_PLATES)
-        self.weights = np.array([plates[f"bp{i}"] + plates[f"bn{i}"] for i in range(BITS)])
-        self.zero = sum(plates[f"bn{i}"] for i in range(BITS)) + plates["bnt"]
+        self.dac_error = trial_errors(dac_error_v)
+        self.gain_p = sum(plates[f"bp{name}"] for name in SAMPLED_PLATES)
+        self.gain_n = sum(plates[f"bn{name}"] for name in SAMPLED_PLATES)
+        self.weights = np.array([plates[f"bp{name}"] + plates[f"bn{name}"] for name in TRIALS])
+        self.zero = sum(plates[f"bn{name}"] for name in TRIALS) + plates["bnt"]
 
     def only(self, terms):
         """The same converter with only the named terms on.
 
-        Without "mismatch" the plates are ideal binary ones at the measured
+        Without "mismatch" the plates are those of the ideal array at the measured
         sampled gains, so that the transfer is exactly the ideal one.
         """
         unknown = set(terms) - set(TERMS)
@@ -94,33 +106,51 @@ class SarModel:
     def convert(self, vinp, vinn, slope_p=0.0, slope_n=0.0, rng=None, previous=None):
         held = np.atleast_1d(self.sample(vinp, vinn, slope_p, slope_n, rng, previous))
         codes = np.zeros(held.shape, dtype=int)
-        for bit in range(BITS - 1, -1, -1):
-            trial = codes | (1 << bit)
-            bits = (trial[:, None] >> np.arange(BITS)) & 1
-            level = self.vref * (bits @ self.weights - self.zero) + self.offset
+        dac = np.zeros(held.shape)
+        raised = np.where(HOLDS_BIT_3, self.weights[HELD_TRIAL], 0.0)
+        for trial, weight in enumerate(self.weights):
+            level = (self.vref * (dac + weight + raised[trial] - self.zero) + self.offset
+                     + self.dac_error[trial])
             decision = held
             if rng is not None and self.comparator_noise > 0:
                 decision = held + rng.normal(0.0, self.comparator_noise, held.shape)
-            codes = np.where(decision > level, trial, codes)
+            kept = decision > level
+            dac = np.where(kept, dac + weight, dac)
+            codes = np.where(kept, codes + CODE_WEIGHTS[trial], codes)
         return codes
+
+    def transitions(self):
+        """Held level at which each code 1..1023 begins, without noise."""
+        levels = transitions(self.weights, self.dac_error / self.vref)
+        return self.vref * (levels - self.zero) + self.offset
+
+
+def trial_errors(by_trial):
+    """Per-trial values in trial order from a {trial name: value} mapping."""
+    values = np.zeros(len(TRIALS))
+    for name, value in (by_trial or {}).items():
+        if name not in TRIALS:
+            raise ValueError(f"no trial named '{name}', the trials are {' '.join(TRIALS)}")
+        values[TRIALS.index(name)] = value
+    return values
 
 
 def sampled_gain(plates):
     """Mean gain of the sampled plates of both sides onto their top plates."""
-    return sum(plates[f"bp{name}"] + plates[f"bn{name}"] for name in MSB_PLATES) / 2
+    return sum(plates[f"bp{name}"] + plates[f"bn{name}"] for name in SAMPLED_PLATES) / 2
 
 
 def ideal_plates(gain_p, gain_n):
-    """Binary plate transfers of the 6+4 array whose sampled plates sum to the gains."""
+    """Plate transfers of the ideal array whose sampled plates sum to the gains.
+
+    Bit 9 keeps 31 units and r takes the 32nd, so 64 units are sampled.
+    """
+    units = {"9": 31, "8": 16, "7": 8, "6": 4, "5": 2, "r": 1, "4": 1, "e": 1,
+             "3": 8 / 16, "2": 4 / 16, "1": 2 / 16, "0": 1 / 16, "t": 1 / 16}
     plates = {}
     for side, gain in (("p", gain_p), ("n", gain_n)):
-        unit = gain / 64
-        for bit in range(4, 10):
-            plates[f"b{side}{bit}"] = unit * 2 ** (bit - 4)
-        for bit in range(4):
-            plates[f"b{side}{bit}"] = unit * 2 ** bit / 16
-        plates[f"b{side}e"] = unit
-        plates[f"b{side}t"] = unit / 16
+        for name, count in units.items():
+            plates[f"b{side}{name}"] = gain / 64 * count
     return plates
 
 

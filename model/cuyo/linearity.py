@@ -7,14 +7,14 @@ import sys
 from pathlib import Path
 
 from .records import RecordError
-from .transfer import bit_weights, figures, read_plates
+from .transfer import figures, read_plates, trial_weights
 
 
 def main():
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         plates = read_plates(run_folder / "weights.txt")
-        results = figures(bit_weights(plates))
+        results = figures(trial_weights(plates))
     except RecordError as error:
         print(f"cdac_linearity: {error}", file=sys.stderr)
         return 1

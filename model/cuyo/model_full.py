@@ -11,7 +11,7 @@ import numpy as np
 from .converter import noise_power, sfdr_db, sine_codes, sndr_db
 from .model_sndr import LSB_V, NOISE_SEED_BASE, model_from
 from .records import RecordError
-from .transfer import histogram_levels, inl, levels_dnl, levels_inl
+from .transfer import PLATE_NAMES, histogram_levels, inl, levels_dnl, levels_inl
 
 TONE_CYCLES     = 1613         # prime, near 101/1024 fs
 TONE_POINTS     = 1 << 14
@@ -26,7 +26,11 @@ def model_record(folder, corner):
     found = sorted((folder / corner).glob(f"**/model_sndr/{corner}/model.json"))
     if len(found) != 1:
         raise RecordError(f"{folder / corner}: expected one model.json of model_sndr, found {len(found)}")
-    return json.loads(found[0].read_text())
+    record = json.loads(found[0].read_text())
+    missing = [name for name in PLATE_NAMES if name not in record.get("plates", {})]
+    if missing:
+        raise RecordError(f"{found[0]}: plates lack {', '.join(missing)}")
+    return record
 
 
 # -----------------------------------------------------------------------------

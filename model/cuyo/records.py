@@ -40,6 +40,7 @@ def _lines(path):
 def read_named_rows(path, names, columns):
     """Return {name: [values]} with `columns` numbers after each name, every name once."""
     rows = {}
+    where = str(path)
     for where, fields in _lines(path):
         if len(fields) != columns + 1:
             raise RecordError(f"{where}: expected a name and {columns} values, got {len(fields)} fields")
@@ -51,7 +52,7 @@ def read_named_rows(path, names, columns):
         rows[name] = [_number(text, where) for text in fields[1:]]
     missing = [name for name in names if name not in rows]
     if missing:
-        raise RecordError(f"{path}: missing {', '.join(missing)}")
+        raise RecordError(f"{where}: file ends here, missing {', '.join(missing)}")
     return rows
 
 

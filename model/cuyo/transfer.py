@@ -1,5 +1,5 @@
 # =============================================================================
-# transfer.py    Bit weights to transitions, INL, DNL and sawtooth
+# transfer.py    Plate transfers to transitions, INL, DNL and sawtooth
 # =============================================================================
 
 import numpy as np
@@ -11,8 +11,25 @@ CODES      = 1 << BITS
 SEGMENT    = 16            # codes per LSB-segment period
 FULL_SCALE = 1.8           # V, differential, with vref = 0.9 V
 
-PLATE_NAMES = ([f"bp{i}" for i in range(9, -1, -1)] + ["bpe", "bpt"]
-               + [f"bn{i}" for i in range(9, -1, -1)] + ["bne", "bnt"])
+# -----------------------------------------------------------------------------
+# Trials of the redundant search, in the order they are decided
+# -----------------------------------------------------------------------------
+
+TRIALS         = ("9", "8", "7", "6", "5", "r", "4", "3", "2", "1", "0")
+CODE_WEIGHTS   = np.array([496, 256, 128, 64, 32, 16, 16, 8, 4, 2, 1])
+HELD_TRIAL     = TRIALS.index("3")
+HOLDS_BIT_3    = np.arange(len(TRIALS)) < TRIALS.index("4")
+SEGMENT_TRIALS = [TRIALS.index(name) for name in ("3", "2", "1", "0")]
+
+PLATES         = TRIALS + ("e", "t")
+PLATE_NAMES    = [f"bp{name}" for name in PLATES] + [f"bn{name}" for name in PLATES]
+
+SEGMENT_CODES  = np.arange(SEGMENT - 1, CODES - 1, SEGMENT)     # 16m - 1, m = 1..63
+# A trial from b9 to r whose plate is lighter than the trials that stand in
+# for it narrows the code 16m + 7 below its carry, and a heavier one widens
+# the code 16m + 8 above it, so both are taken.
+CARRY_CODES    = np.sort(np.concatenate((np.arange(SEGMENT // 2 - 1, CODES - 1, SEGMENT),
+                                         np.arange(SEGMENT // 2, CODES - 1, SEGMENT))))
 
 
 # -----------------------------------------------------------------------------
@@ -45,23 +62,68 @@ def read_plates(path):
     return plates
 
 
-def bit_weights(plates):
-    """Differential weight of each bit, index 0 = LSB: W_i = a_p,i + a_n,i."""
-    weights = np.array([plates[f"bp{i}"] + plates[f"bn{i}"] for i in range(BITS)])
-    if np.any(weights <= 0):
-        raise RecordError("a bit weight is zero or negative")
+def trial_weights(plates):
+    """Differential weight W = a_p + a_n of each trial's plate, in trial order."""
+    weights = np.array([plates[f"bp{name}"] + plates[f"bn{name}"] for name in TRIALS])
+    small = [f"b{name}" for name, weight in zip(TRIALS, weights) if not weight > 0]
+    if small:
+        raise RecordError(f"weight of {', '.join(small)} is zero or negative")
     return weights
 
 
-def code_bits(codes):
-    """Matrix of bit values, one row per code, column i = bit i."""
-    codes = np.asarray(codes)
-    return (codes[:, None] >> np.arange(BITS)) & 1
+# -----------------------------------------------------------------------------
+# Transitions of the search
+# -----------------------------------------------------------------------------
+
+def code_steps(weights, level_errors=None):
+    """The code as a step function of the held level, as (lower, upper, code) rows.
+
+    A held level h in (lower, upper] gives code. Trial j is kept when h lies
+    above the kept plates' weights plus its own, plus W_3 while bit 3 is held,
+    plus its level error. Each range is split at each trial's level, so every
+    step is exact, and a search that is not monotonic gives more than one
+    step for a code.
+    """
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (len(TRIALS),):
+        raise ValueError(f"expected {len(TRIALS)} trial weights, got shape {weights.shape}")
+    errors = np.zeros(len(TRIALS)) if level_errors is None else np.asarray(level_errors, float)
+    raised = np.where(HOLDS_BIT_3, weights[HELD_TRIAL], 0.0) + errors
+    steps = []
+
+    def decide(trial, lower, upper, dac, code):
+        if trial == len(TRIALS):
+            steps.append((lower, upper, code))
+            return
+        level = dac + weights[trial] + raised[trial]
+        if level > lower:
+            decide(trial + 1, lower, min(level, upper), dac, code)
+        if level < upper:
+            decide(trial + 1, max(level, lower), upper, dac + weights[trial],
+                   code + int(CODE_WEIGHTS[trial]))
+
+    decide(0, -np.inf, np.inf, 0.0, 0)
+    return steps
 
 
-def transitions(weights):
-    """DAC level at which each code 1..1023 begins: T(k) = sum of b_i(k) W_i."""
-    return code_bits(np.arange(1, CODES)) @ np.asarray(weights, dtype=float)
+def code_widths(steps):
+    """Width of each code 0..1023 in level, summed over its steps."""
+    widths = np.zeros(CODES)
+    for lower, upper, code in steps:
+        widths[code] += upper - lower
+    return widths
+
+
+def transitions(weights, level_errors=None):
+    """Level at which each code 1..1023 begins.
+
+    T(1) is the lowest level that gives a code of 1 or more, and each later
+    transition adds the width of the code below it, as a code histogram would.
+    """
+    steps = code_steps(weights, level_errors)
+    first = next(lower for lower, _, code in steps if code >= 1)
+    widths = code_widths(steps)[1:CODES - 1]
+    return first + np.concatenate(([0.0], np.cumsum(widths)))
 
 
 # -----------------------------------------------------------------------------
@@ -84,14 +146,14 @@ def levels_dnl(levels):
     return np.diff(levels) / endpoint_lsb(levels) - 1
 
 
-def inl(weights):
+def inl(weights, level_errors=None):
     """INL of codes 1..1023 in LSB, endpoint fit on the transitions."""
-    return levels_inl(transitions(weights))
+    return levels_inl(transitions(weights, level_errors))
 
 
-def dnl(weights):
-    """DNL of codes 1..1022 in LSB (width of each code less one LSB)."""
-    return levels_dnl(transitions(weights))
+def dnl(weights, level_errors=None):
+    """DNL of codes 1..1022 in LSB, each code's width less one LSB."""
+    return levels_dnl(transitions(weights, level_errors))
 
 
 def histogram_levels(codes, points):
@@ -118,24 +180,32 @@ def largest_magnitude(values):
     return values[np.argmax(np.abs(values))]
 
 
-def boundary_dnl(weights):
-    """DNL of each code 16m - 1 (m = 1..63), the widths at the segment boundaries."""
-    widths = dnl(weights)
-    return widths[np.arange(SEGMENT - 1, CODES - 1, SEGMENT) - 1]
+# -----------------------------------------------------------------------------
+# Boundaries and sawtooth
+# -----------------------------------------------------------------------------
+
+def boundary_dnl(weights, codes=SEGMENT_CODES):
+    """DNL of the listed codes, each code's width less one LSB."""
+    return dnl(weights)[np.asarray(codes) - 1]
 
 
 def sawtooth(weights):
-    """Step the LSB segment leaves at each boundary, |15 LSB - L15| / LSB."""
+    """Step the LSB segment leaves at each boundary 16m - 1, |15 LSB - L15| / LSB."""
     weights = np.asarray(weights, dtype=float)
     lsb = endpoint_lsb(transitions(weights))
-    segment_full_scale = weights[:4].sum()
+    segment_full_scale = weights[SEGMENT_TRIALS].sum()
     return abs((SEGMENT - 1) * lsb - segment_full_scale) / lsb
 
 
 def figures(weights):
+    differential = dnl(weights)
+    segment = differential[SEGMENT_CODES - 1]
+    carry = differential[CARRY_CODES - 1]
     return {
         "inl_lsb":          float(np.max(np.abs(inl(weights)))),
         "sawtooth_lsb":     float(sawtooth(weights)),
-        "boundary_dnl_lsb": float(np.max(np.abs(boundary_dnl(weights)))),
-        "dnl_lsb":          float(np.max(np.abs(dnl(weights)))),
+        "boundary_dnl_lsb": float(max(np.max(np.abs(segment)), np.max(np.abs(carry)))),
+        "segment_dnl_lsb":  float(np.max(np.abs(segment))),
+        "carry_dnl_lsb":    float(np.max(np.abs(carry))),
+        "dnl_lsb":          float(np.max(np.abs(differential))),
     }

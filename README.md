@@ -1,6 +1,6 @@
 # Cuyo-Split
 
-Cuyo-Split is a 10-bit, 4 MS/s differential SAR ADC in IHP SG13G2 for the I and Q baseband of a low-IF receiver. It samples on the bottom plates of the MSB segment of a 6+4 split capacitor array and resolves one bit in each cycle of a 64 MHz clock. The bridge capacitor is sized above 16/15 of a unit by the parasitic at its low-side node, read from the extracted layout of the array, so the LSB segment keeps its exact weight and the 16-code sawtooth of the usual split array is removed. Every analog block is hand-written SPICE on sg13_lv devices at 1.2 V. The synchronous SAR register is SystemVerilog, run inside ngspice through d_cosim and Verilator, and synthesised onto the kit's standard cells for the power run.
+Cuyo-Split is a 10-bit, 4 MS/s differential SAR ADC in IHP SG13G2 for the I and Q baseband of a low-IF receiver. It samples on the bottom plates of the MSB segment of a 6+4 split capacitor array and resolves one trial in each cycle of a 64 MHz clock, the ten bits and one redundant trial that corrects an MSB decision taken on a DAC that has not settled. The bridge capacitor is sized above 16/15 of a unit by the parasitic at its low-side node, read from the extracted layout of the array, so the LSB segment keeps its exact weight and the 16-code sawtooth of the usual split array is removed. Every analog block is hand-written SPICE on sg13_lv devices at 1.2 V. The synchronous SAR register is SystemVerilog, run inside ngspice through d_cosim and Verilator, and synthesised onto the kit's standard cells for the power run.
 
 ## 1. Block diagram
 
@@ -9,12 +9,12 @@ The diagram shows the P side. The N side is its mirror image and takes the compl
 ```
             sample                     sample_top
               |                            |
-vinp --[TG]--+-- bp9..bp4, bpe --|| 32..1, E ||--+-- top_p --+--> preamp --> StrongARM --> SR --> comp
-      (x7)                                       |   [TG]-vcm    (PMOS,      (PMOS input)
-                                                 Cb              rppd)
-cdac_driver -- bp3..bp0, bpt --|| 8..1, T ||-----+-- lsb_p --[NMOS]-- vss
+vinp --[TG]--+-- bp9..bp4, bpr, bpe --|| 31..1, r, E ||--+-- top_p --+--> preamp --> StrongARM --> SR --> comp
+      (x8)                                               |   [TG]-vcm    (PMOS,      (PMOS input)
+                                                         Cb              rppd)
+cdac_driver -- bp3..bp0, bpt --|| 8..1, T ||-------------+-- lsb_p --[NMOS]-- vss
 vref --> cdac_driver (break-before-make) --> bottom plates      bias: vbp, vcm = vref / 3
-clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, conv, sample, sample_top, data, valid
+clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, br, conv, sample, sample_top, data, valid
 ```
 
 | file | block |
@@ -69,7 +69,7 @@ The project needs the tools of this machine kind (ngspice 45, Verilator, Yosys, 
 | `make convert` | installs the Python packages, builds the register's d_cosim library, runs the register through the OpenROAD flow for its standard-cell netlist, draws both arrays and the lsb reset into build/gds, and converts the eight DC inputs at the typical corner |
 | `make test` | the same set-up, then the pytest suite and `signoff run` on signoff/cuyo.toml and signoff/cdac.toml |
 
-Three longer runs are make targets outside CI, and the datasheet records their results. `make crossings` runs the shortest bench of each block and adc_dc once at each crossing of the specification's ranges. `make model-full` runs the model at every corner on a 16384-point record and on a slow sine for the full linearity. `make power-blocks` splits the power by block at every corner. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+Four longer runs are make targets outside CI, and the datasheet records their results. `make crossings` runs the shortest bench of each block and adc_dc once at each crossing of the specification's ranges. `make model-full` runs the model at every corner on a 16384-point record and on a slow sine for the full linearity. `make power-blocks` splits the power by block at every corner. `make settling` converts the eight DC inputs at slow_cold with a DAC error of 6 LSB through the trials b9 to r (benches/adc_settling.sp), and the same deck on a copy of the first release, the ten-trial converter of commit eb01d9f. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## 5. Documents
 
