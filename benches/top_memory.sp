@@ -61,6 +61,12 @@ Top-plate reset memory after the swing from the DAC state to the input
 * of 100 ps moved it by 1 %.
 .option reltol=1e-3
 
+* At slow_cold, mismatch sample 23, the operating point of the step run did
+* not converge by gmin or source stepping. 1 Tohm from every node to ground
+* lets it converge, and on the 5 pF of a floating top plate it is a time
+* constant of 5 s.
+.option rshunt=1e12
+
 * ---------------------------------------------------------------------------
 * Supplies and inputs
 * ---------------------------------------------------------------------------

@@ -123,6 +123,14 @@ the same trap is not walked into twice.
    and 16m + 8 beside the segment boundaries 16m - 1, and both cases are
    tests.
 
+2.10 Memory bench without an operating point at one mismatch sample
+   In the clean-clone CI run of commit a01edd7, top_memory inside
+   model_sndr at slow_cold, mismatch sample 23, found no operating point for
+   its step run by gmin or source stepping, so the sndr row had no value
+   there and the run failed. 1 Tohm from every node to ground lets it
+   converge, and the same deck then reads 188.9 uV of residue, within the
+   137 to 226 uV of the other samples at slow_cold.
+
 3. Layout and extraction
 ========================
 
