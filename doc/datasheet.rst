@@ -25,9 +25,11 @@ Its key features are listed below.
 - INL within 0.23 LSB and a 16-code sawtooth within 0.05 LSB on the
   extracted array over corners and 30 mismatch samples, and within 0.03 LSB
   at nominal matching, where every unit of the array couples alike
-- SNDR of 59.42 dB at 101/1024 fs and -1 dBFS from the model, worst
+- an eleventh, redundant trial that tolerates a DAC error of -8 to +24 LSB
+  at the first trial and ±8 LSB at the next five
+- SNDR of 59.31 dB at 101/1024 fs and -1 dBFS from the model, worst
   over corners and mismatch
-- 382 uW at 4 MS/s and the typical corner, register included
+- 390 uW at 4 MS/s and the typical corner, register included
 - one 1.2 V supply (1.14 to 1.26 V), -40 to 85 C
 - every analog block on sg13_lv devices, the register on sg13g2_stdcell
 
@@ -228,6 +230,62 @@ codes go wrong just beyond it.
      - ±8
      - 0
 
+The redundancy was shown on transistors at slow_cold by benches/adc_settling.sp,
+which is adc_dc with a charge of 40.7 fC put on top_p at the start of cycle 5
+and taken off at the start of cycle 11 of every conversion. It raises the
+DAC level of the trials in those cycles by 6 LSB (the charge over the 3.863 pF
+sampled on one side at the slow_cold cap corner), as a slow part of the
+DAC's settling would. The same deck was run on a copy of the first release,
+the ten-trial converter of commit eb01d9f, whose trials b9 to b4 fall in
+those cycles. The codes of the eight inputs are listed in this table (`make
+settling` on commit a01edd7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (V)
+     - -0.850
+     - -0.607
+     - -0.364
+     - -0.121
+     - 0.121
+     - 0.364
+     - 0.607
+     - 0.850
+   * - ideal code
+     - 28
+     - 166
+     - 304
+     - 442
+     - 581
+     - 719
+     - 857
+     - 995
+   * - eleven trials, 6 LSB of error
+     - 28
+     - 166
+     - 304
+     - 442
+     - 580
+     - 719
+     - 857
+     - 995
+   * - first release, 6 LSB of error
+     - 28
+     - 166
+     - 303
+     - 442
+     - 575
+     - 719
+     - 857
+     - 991
+
+The eleven-trial converter keeps every code within 1 LSB. Its one code off,
+580, is the same as adc_dc reads at slow_cold without the error (section 5).
+The first release reads 303, 575 and 991, 1, 6 and 4 codes low, because
+those inputs sit 0.8, 5.1 and 3.6 LSB above the levels of its b4, b6 and b5
+trials, which the error dropped and no later trial can restore.
+
 The timing figures of the converter are listed in
 this table.
 
@@ -250,11 +308,11 @@ this table.
      - schematic, comp_decision
    * - clock edge to the register's outputs to the drivers and sampler,
        slow Liberty corner, routed
-     - 0.80 ns
+     - 0.81 ns
      - 1.0 ns
      - routed register, corner_slack.tcl
    * - TG share of the tracking time constant, worst input and corner
-     - 0.224 ns (slow_cold)
+     - 0.242 ns (slow_cold)
      - 0.4 ns
      - schematic, sampler_tracking
 
@@ -264,7 +322,7 @@ this table.
 The main figures are listed in this table as the lowest, the typical-corner
 and the highest value over the three corners. A mismatch figure is the worst
 of its 30 samples at each corner. The figures come from the clean-clone CI
-run of commit 42ef895 unless the last column names another run.
+run of commit 14c9a2d unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -277,14 +335,14 @@ run of commit 42ef895 unless the last column names another run.
      - unit
      - source
    * - \|INL\|, endpoint fit, worst of 30 samples
-     - 0.208
-     - 0.208
-     - 0.226
+     - 0.202
+     - 0.204
+     - 0.224
      - LSB
      - extracted array, cdac_linearity
    * - \|INL\|, endpoint fit, nominal matching
-     - 0.012
-     - 0.012
+     - 0.013
+     - 0.013
      - 0.029
      - LSB
      - extracted array, cdac_linearity of signoff/cdac.toml
@@ -301,15 +359,15 @@ run of commit 42ef895 unless the last column names another run.
      - LSB
      - extracted array, cdac_linearity
    * - largest boundary DNL, worst of 30 samples
-     - 0.299
-     - 0.299
-     - 0.322
+     - 0.261
+     - 0.263
+     - 0.300
      - LSB
      - extracted array, cdac_linearity
    * - largest boundary DNL, nominal matching
-     - 0.004
-     - 0.004
-     - 0.029
+     - 0.006
+     - 0.006
+     - 0.056
      - LSB
      - extracted array, cdac_linearity
    * - spread of the MSB units' coupling onto their own top plate
@@ -319,29 +377,29 @@ run of commit 42ef895 unless the last column names another run.
      - fF
      - extracted array, unit_coupling of signoff/cdac.toml
    * - SNDR at 101/1024 fs and -1 dBFS, worst of 30 samples
-     - 59.42
-     - 59.75
-     - 60.05
+     - 59.31
+     - 59.60
+     - 59.97
      - dB
      - model, model_sndr
    * - SNDR at 101/1024 fs and -1 dBFS, nominal matching
-     - 59.88
-     - 60.15
+     - 59.76
+     - 60.07
      - 60.36
      - dB
      - model, model_sndr
    * - SNDR, 16384 points, nominal matching
-     - 60.01
-     - 60.34
-     - 60.53
+     - 60.02
+     - 60.31
+     - 60.52
      - dB
-     - model, make model-full on commit 42ef895
+     - model, make model-full on commit 14c9a2d
    * - SFDR, 16384 points, nominal matching
-     - 83.1
-     - 84.5
-     - 86.3
+     - 84.4
+     - 84.4
+     - 85.9
      - dBc
-     - model, make model-full on commit 42ef895
+     - model, make model-full on commit 14c9a2d
    * - comparator offset at the preamp input, \|mean\| + 3 sigma of 30
        samples
      - 1.10
@@ -354,7 +412,7 @@ run of commit 42ef895 unless the last column names another run.
      - 145
      - 177
      - uV
-     - schematic, model_sndr in make model-full on commit 42ef895
+     - schematic, model_sndr in make model-full on commit 14c9a2d
    * - comparator noise at the converter's input, through the sampled gain
        (estimate from .noise)
      - 150
@@ -362,13 +420,13 @@ run of commit 42ef895 unless the last column names another run.
      - 243
      - uV
      - schematic and extracted array, model_sndr in make model-full on
-       commit 42ef895
+       commit 14c9a2d
    * - sampled gain, top-plate difference over input difference
      - 0.727
      - 0.743
      - 0.752
      -
-     - extracted array, cdac_linearity in make model-full on commit 42ef895
+     - extracted array, cdac_linearity in make model-full on commit 14c9a2d
    * - code error, eight DC inputs over ±0.85 V
      - 0
      - 0
@@ -376,13 +434,13 @@ run of commit 42ef895 unless the last column names another run.
      - LSB
      - schematic blocks, extracted array, adc_dc
    * - lowest lsb node while converting
-     - -0.039
-     - -0.035
-     - -0.033
+     - -0.013
+     - -0.013
+     - -0.011
      - V
      - schematic blocks, extracted array, adc_dc
    * - TG share of the tracking time constant, worst input
-     - 0.086
+     - 0.087
      - 0.124
      - 0.242
      - ns
@@ -406,13 +464,13 @@ run of commit 42ef895 unless the last column names another run.
      - ns
      - schematic, bias_start
    * - total power at 4 MS/s
-     - 323
-     - 382
-     - 461
+     - 331
+     - 390
+     - 471
      - uW
      - schematic blocks, extracted array, routed register; adc_power at
        typical, adc_power_blocks at the other corners (make power-blocks on
-       commit 42ef895)
+       commit 14c9a2d)
 
 The min and max columns hold the lowest and highest value over the three
 corners. slow_cold sets the TG time constant and the decision time, and fast_hot sets
@@ -456,7 +514,7 @@ loads.
      - adc_dc
    * - total power at 4 MS/s (power)
      - 600 uW
-     - 381.6 uW
+     - 389.8 uW
      - typical
      - schematic blocks, extracted array, routed register
      - adc_power, two conversions
@@ -474,7 +532,7 @@ loads.
      - comp_offset, 30 samples
    * - \|INL\|, endpoint fit (inl)
      - 1.0 LSB
-     - 0.226 LSB
+     - 0.224 LSB
      - fast_hot sample 21
      - extracted array
      - cdac_linearity, 30 samples
@@ -486,14 +544,14 @@ loads.
      - cdac_linearity, 30 samples
    * - SNDR at 101/1024 fs, -1 dBFS (sndr)
      - 57 dB
-     - 59.42 dB
-     - fast_hot sample 21
+     - 59.31 dB
+     - fast_hot sample 4
      - model with the extracted array
      - model_sndr, 30 samples
    * - SNDR at typical, stretch (sndr_typical_stretch)
      - 59.5 dB
-     - 59.75 dB, met
-     - typical sample 21
+     - 59.60 dB, met
+     - typical sample 4
      - model with the extracted array
      - model_sndr, 30 samples
    * - model code against transistor code (model_agreement)
@@ -522,19 +580,19 @@ loads.
      - sar_flow
    * - worst slack, slow Liberty corner, 5 % derate (sar_slack_slow)
      - 0 ns
-     - 0.202 ns
+     - 0.191 ns
      - setup, sample
      - routed register
      - sar_flow
    * - worst slack, fast Liberty corner, 5 % derate (sar_slack_fast)
      - 0 ns
-     - 0.192 ns
-     - hold, data[8]
+     - 0.198 ns
+     - hold, converted
      - routed register
      - sar_flow
    * - lowest lsb node while converting (lsb_node_low, project)
      - -0.1 V
-     - -0.039 V
+     - -0.013 V
      - fast_hot
      - schematic blocks, extracted array
      - adc_dc
@@ -564,20 +622,20 @@ loads.
      - bias_start
    * - SNDR at nominal matching, every corner (sndr_nominal, project)
      - 57 dB
-     - 59.88 dB
+     - 59.76 dB
      - fast_hot
      - model with the extracted array
      - model_sndr
    * - largest boundary DNL at nominal matching (boundary_dnl_systematic,
        project)
      - 0.1 LSB
-     - 0.029 LSB
+     - 0.056 LSB
      - fast_hot
      - extracted array
      - cdac_linearity
    * - largest boundary DNL, stretch (boundary_dnl_stretch, project)
      - 0.2 LSB
-     - 0.322 LSB, missed
+     - 0.300 LSB, missed
      - fast_hot sample 23
      - extracted array
      - cdac_linearity, 30 samples
@@ -634,30 +692,41 @@ loads.
      - scripts/layout_rules.py
 
 Every figure of this table comes from the clean-clone CI run of commit
-42ef895 (20.5 minutes of wall time on 8 cores), in which signoff/cuyo.toml
+14c9a2d (21.2 minutes of wall time on 8 cores), in which signoff/cuyo.toml
 and signoff/cdac.toml both end in SIGNOFF PASS. The boundary DNL stretch row
 is missed and gates nothing. It stays listed in signoff/pending, because the
-drawing leaves 0.029 LSB of it at nominal matching and the rest is the random
+drawing leaves 0.056 LSB of it at nominal matching and the rest is the random
 mismatch of the 6 x 6 um units. The model agreement row is met at its limit,
 on the code error above.
 
 7. Linearity
 ============
 
-The INL and the sawtooth come from the bit weights of the extracted array,
-measured by AC in one ngspice session with the sampler, the preamp and the
-bias as its loads. Every MSB unit of the array couples alike onto its own top
-plate (section 12), so at nominal matching the array leaves an INL of 0.012
-to 0.029 LSB and a largest DNL of 0.014 to 0.029 LSB over the corners, where
-the first release left ±0.27 LSB and 0.37 LSB. The plot below sets the sized
-bridge beside a bridge of one unit on the same extracted array, at the
-typical corner with nominal matching, with the sized bridge again on its own
-scale. The sized bridge leaves 0.0003 LSB of sawtooth and the unit bridge
-1.085 LSB (CI run of commit 42ef895). The plot is drawn by
+The INL, the DNL and the sawtooth come from the bit weights of the extracted
+array, measured by AC in one ngspice session with the sampler, the preamp and
+the bias as its loads, and from the transitions of the redundant search on
+those weights. The code is found as a step function of the held level, with
+the range split at each trial's level in the order of the register, so the
+figures follow the eleven trials and the held bit 3 as the converter runs
+them. With the levels of b9 to r raised by 8 LSB the MSB carries sit between
+the codes 16m + 7 and 16m + 8 (503 and 504 for b9). A trial's plate that is
+lighter than the trials after it narrows the code below its carry, and a
+heavier one widens the code above it, so the boundary DNL is the largest over
+the segment boundaries 16m - 1 and the codes 16m + 7 and 16m + 8, and the
+largest DNL anywhere is given beside it. The sawtooth stays the LSB
+segment's step at 16m - 1.
+
+Every MSB unit of the array couples alike onto its own top plate (section
+12), so at nominal matching the array leaves an INL of 0.013 to 0.029 LSB
+and a largest DNL of 0.014 to 0.029 LSB over the corners (cdac_linearity of
+signoff/cdac.toml in the CI run of commit 14c9a2d), where the first release
+left ±0.27 LSB and 0.37 LSB. The plot below sets the sized bridge beside a bridge of one unit on
+the same extracted array, at the typical corner with nominal matching, with
+the sized bridge again on its own scale. The sized bridge leaves 0.0003 LSB
+of sawtooth and the unit bridge 1.085 LSB. The plot is drawn by
 scripts/plot_linearity.py from the weights of `signoff sim signoff/cdac.toml`
 at typical with `--samples 0`, cdac_linearity and
-cdac_unit_bridge_linearity on commit 42ef895, whose arrays are the ones of
-that CI run.
+cdac_unit_bridge_linearity on commit a01edd7.
 
 .. image:: inl_extracted_typical.png
    :alt: INL of the extracted array with the sized and the unit bridge
@@ -666,23 +735,28 @@ The bridge is one cap_cmim of 6.60 x 5.93 um. scripts/lsb_parasitic.py, which
 classes every capacitor on each lsb node by its other net, solves its width
 at a length of 6 um as 6.52 um from the extracted array, with Cp at 26.1 fF
 and 1.56 fF from each lsb node to its own top plate (the script on the
-extraction of commit 42ef895). The signed sawtooth at nominal matching then
+extraction of the CI run of commit 14c9a2d). The signed sawtooth at nominal matching then
 trimmed the area, with width and length traded in 10 nm steps. The cap
 corners move the sawtooth to -0.023 LSB at slow_cold and +0.028 LSB at
 fast_hot. Cp is over the 10 fF budget of the plan, because of the vss shield
 around the LSB block and the vss metal beside and under the LSB plates
 (signoff/pending, cdac_lsb_parasitic).
 
-Over 30 mismatch samples at each corner the largest boundary DNL is 0.299 to
-0.322 LSB, and 23 of the 90 samples are above the 0.2 LSB stretch row. At
-nominal matching the same figure is 0.004 to 0.029 LSB, so the rest is the
+Over 30 mismatch samples at each corner the largest boundary DNL is 0.261 to
+0.300 LSB, and 26 of the 90 samples are above the 0.2 LSB stretch row. At
+nominal matching the same figure is 0.006 to 0.056 LSB, so the rest is the
 random mismatch of the 6 x 6 um units, which the review of the plan (R6) put
-at one sample in four.
+at one sample in four. The 0.056 LSB is the carry of b9 at fast_hot in the
+converter's bench, with the sampler and the preamp beside the array. There
+bn9 and bp8, the plates that sit at 0 V in the first trial, read 2.9e-4 and
+1.4e-4 less weight than the other plates, which is consistent with their
+off TGs conducting toward the input at 85 C. The array alone reads 0.009
+LSB at the same carries.
 
 The full transfer through the model gives the INL and DNL in this table,
 from the code histogram of a slow sine of 1048576 points at 102 % of full
 scale at each corner with nominal matching and the model's noise (`make
-model-full` on commit 42ef895).
+model-full` on commit 14c9a2d).
 
 .. list-table::
    :header-rows: 1
@@ -694,23 +768,23 @@ model-full` on commit 42ef895).
      - \|INL\|
      - \|DNL\|
    * - typical
-     - 60.34 dB
-     - 84.5 dBc
-     - 9.90 bits
-     - 0.040 LSB
-     - 0.054 LSB
+     - 60.31 dB
+     - 84.4 dBc
+     - 9.89 bits
+     - 0.038 LSB
+     - 0.047 LSB
    * - slow_cold
-     - 60.53 dB
-     - 83.1 dBc
+     - 60.52 dB
+     - 84.4 dBc
      - 9.93 bits
-     - 0.049 LSB
-     - 0.051 LSB
+     - 0.039 LSB
+     - 0.062 LSB
    * - fast_hot
-     - 60.01 dB
-     - 86.3 dBc
+     - 60.02 dB
+     - 85.9 dBc
      - 9.84 bits
-     - 0.067 LSB
-     - 0.076 LSB
+     - 0.057 LSB
+     - 0.065 LSB
 
 SNDR, SFDR and ENOB in this table come from a 16384-point coherent sine at
 1613/16384 fs and -1 dBFS, with ENOB referred to full scale. They sit about
@@ -727,7 +801,7 @@ capacitance, and the memory of the top-plate reset. The comparator noise is
 an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices make no noise in a transient. The spectrum below is the model's
 at the worst corner, fast_hot, on a 16384-point record at -1 dBFS (`make
-model-full` on commit 42ef895).
+model-full` on commit 14c9a2d).
 
 .. image:: model_spectrum.png
    :alt: Model spectrum at fast_hot
@@ -736,7 +810,7 @@ The noise and distortion of the model are split by term in this table, as
 the rise of each term alone over ideal quantization on a 262144-point
 record, input-referred rms, against the budget of the plan. The figures are
 from model_sndr at each corner with nominal matching (`make model-full` on
-commit 42ef895).
+commit 14c9a2d).
 
 .. list-table::
    :header-rows: 1
@@ -758,13 +832,13 @@ commit 42ef895).
      - 65 uV
    * - comparator (estimate from .noise)
      - 210 uV
-     - 197 uV
-     - 151 uV
-     - 244 uV
+     - 196 uV
+     - 150 uV
+     - 243 uV
    * - capacitor mismatch, nominal weights of the extracted array
      - 175 uV
      - 5 uV
-     - 14 uV
+     - 13 uV
      - 17 uV
    * - tracking
      - 100 uV
@@ -773,9 +847,9 @@ commit 42ef895).
      - 2 uV
    * - top-plate reset memory
      -
-     - 6 uV
-     - 31 uV
-     - 2 uV
+     - 5 uV
+     - 30 uV
+     - 1 uV
    * - total
      - 590 uV
      - 548 uV
@@ -814,8 +888,8 @@ difference, which is 0.74 at typical, 0.75 at slow_cold and 0.73 at
 fast_hot. The noise estimate at the preamp input comes from `signoff sim
 signoff/cuyo.toml comp_noise` at each corner on the tree of commit efc0679,
 because no row uses comp_noise and CI does not run it, and the model's own
-estimate in `make model-full` on commit 42ef895 gives the same 113, 145 and
-177 uV. The offset comes from the CI run of commit 42ef895, and the sampled
+estimate in `make model-full` on commit 14c9a2d gives the same 113, 145 and
+177 uV. The offset comes from the CI run of commit 14c9a2d, and the sampled
 gain from the extracted array's weights in `make model-full` on that commit.
 
 .. list-table::
@@ -874,8 +948,8 @@ the register simulated as the kit's standard cells from the routed netlist
 of the flow, clock tree included. The row's figure comes from adc_power at
 the typical corner. The split by block at every corner in this table comes
 from benches/adc_power_blocks.sp, which runs the product's top level with a
-sensed supply for each block (`make power-blocks` on commit 42ef895, with
-the redrawn array). The reference charge is counted at vref.
+sensed supply for each block (`make power-blocks` on commit 14c9a2d). The
+reference charge is counted at vref.
 
 .. list-table::
    :header-rows: 1
@@ -898,19 +972,19 @@ the redrawn array). The reference charge is counted at vref.
      - 53.9 uW
    * - latch, SR latch and clock buffer
      - 40 uW
-     - 17.6 uW
-     - 13.7 uW
-     - 25.4 uW
+     - 17.5 uW
+     - 13.8 uW
+     - 25.6 uW
    * - CDAC drivers (vdd)
      - 60 uW
-     - 7.2 uW
-     - 6.1 uW
-     - 9.4 uW
+     - 7.1 uW
+     - 6.0 uW
+     - 9.1 uW
    * - reference charge through the drivers (vref)
      -
-     - 33.1 uW
-     - 35.2 uW
-     - 30.9 uW
+     - 36.0 uW
+     - 38.2 uW
+     - 33.7 uW
    * - sampler drivers
      - 30 uW
      - 8.1 uW
@@ -918,9 +992,9 @@ the redrawn array). The reference charge is counted at vref.
      - 9.7 uW
    * - SAR register, routed standard cells
      - 60 uW
-     - 114.8 uW
-     - 99.5 uW
-     - 137.4 uW
+     - 121.1 uW
+     - 104.3 uW
+     - 144.9 uW
    * - reserve
      - 205 uW
      -
@@ -928,26 +1002,29 @@ the redrawn array). The reference charge is counted at vref.
      -
    * - total
      - 600 uW
-     - 382.4 uW
-     - 323.3 uW
-     - 460.7 uW
+     - 391.3 uW
+     - 331.1 uW
+     - 471.0 uW
 
 The blocks add up to the supply and reference sources' own total at every
-corner. At typical the split run reads 382.4 uW against 381.6 uW in
-adc_power of the CI run of commit 42ef895, because its shunts and its
-minimum conductance draw a little and its steps fall differently. The
-register takes about twice its budget line, because its clock tree of nine
-sg13g2_buf_8 draws about 60 uW at 64 MHz. The total stays within the 600 uW
-row with 218 uW to spare at typical and 139 uW at fast_hot, out of the
-plan's reserve. The three corners ran side by side on 8 cores and took 5 to
-7 minutes each.
+corner. At typical the split run reads 391.3 uW against 389.8 uW in
+adc_power of the CI run of commit 14c9a2d, because its shunts and its
+minimum conductance draw a little and its steps fall differently. Against
+the ten-trial converter (`make power-blocks` on commit 42ef895, 382.4 uW at
+typical) the register takes 6.3 uW more, with one more flop and the code's
+adder, and the reference charge 2.9 uW more, with the eleventh trial and
+the held bit 3. The register takes about twice its budget line, because its
+clock tree of nine sg13g2_buf_8 draws about 60 uW at 64 MHz. The total stays
+within the 600 uW row with 209 uW to spare at typical and 129 uW at
+fast_hot, out of the plan's reserve. The three corners ran side by side on
+8 cores beside the crossing run and took 8.4 to 10.2 minutes each.
 
 11. Crossings
 =============
 
 The shortest bench of each block and adc_dc were run once at the three
 crossings of the specification's ranges that the sign-off corners leave out
-(`make crossings` on commit 42ef895, outside CI, with its table written by
+(`make crossings` on commit 14c9a2d, outside CI, with its table written by
 scripts/crossings_table.py, which reads a bench's summary at nominal
 matching beside its summary over samples). Their main figures
 are listed in this table, and doc/crossings.md holds every figure of the
@@ -980,9 +1057,9 @@ boundary DNL stretch row, which is missed at the sign-off corners too.
      - 165 uV
    * - \|INL\|, 30 samples
      - 1 LSB
-     - 0.226 LSB
-     - 0.229 LSB
-     - 0.224 LSB
+     - 0.225 LSB
+     - 0.213 LSB
+     - 0.217 LSB
    * - sawtooth, 30 samples
      - 0.2 LSB
      - 0.048 LSB
@@ -990,14 +1067,14 @@ boundary DNL stretch row, which is missed at the sign-off corners too.
      - 0.044 LSB
    * - boundary DNL at nominal matching
      - 0.1 LSB
+     - 0.055 LSB
      - 0.029 LSB
-     - 0.029 LSB
-     - 0.080 LSB
+     - 0.051 LSB
    * - boundary DNL, 30 samples (stretch)
      - 0.2 LSB
-     - 0.322 LSB, missed
      - 0.300 LSB, missed
-     - 0.375 LSB, missed
+     - 0.265 LSB, missed
+     - 0.297 LSB, missed
    * - TG time constant
      - 0.4 ns
      - 0.102 ns
@@ -1015,14 +1092,15 @@ boundary DNL stretch row, which is missed at the sign-off corners too.
      - 0 LSB
    * - lowest lsb node while converting
      - -0.1 V
-     - -0.035 V
-     - -0.031 V
-     - -0.043 V
+     - -0.011 V
+     - -0.011 V
+     - -0.013 V
 
-The boundary DNL at nominal matching is highest at fast_slow_passives, where
-the MIMs sit at their high corner and the devices at their fast one. adc_dc
-took 345 to 382 s at the crossings, three runs of it beside the other
-benches on 8 cores.
+The boundary DNL at nominal matching is highest at the two hot crossings with
+fast devices, 0.055 and 0.051 LSB, where the carry of b9 shows the weight
+that bn9 and bp8 lose to their off TGs, as at fast_hot (section 7). adc_dc
+took 331 to 340 s at the crossings, three runs of it beside the other
+benches and the power split on 8 cores.
 
 12. Layout
 ==========
@@ -1044,16 +1122,23 @@ exit of the ring hold top-tied units, with both plates on the top plate, so
 every unit has a full unit on each side. The bottom-plate tracks run on
 Metal3 under the plates, with vss Metal4 over every gap between rows, along
 every row and over each top-tied site, and the buses run on Metal2 beyond the
-ring, under a vss Metal4 shield where the top plate leaves. One track slot a
-side is kept free for another bottom-plate net. The LSB block is ringed by a
-vss TopMetal1 shield 0.6 um outside its MIMs.
+ring, under a vss Metal4 shield where the top plate leaves. Each column holds
+thirteen track slots, one for every bottom-plate net of a side. The LSB block
+is ringed by a vss TopMetal1 shield 0.6 um outside its MIMs.
 
-The cell cdac_units is the same drawing with each MSB and E unit's plate and
-track on nets of their own. Its extraction gives each unit's coupling onto
-its own top plate, which scripts/lsb_parasitic.py prints split into the
+The MSB sites take their bits in order of distance from the centre by the
+ruler sequence, so every bit is spread over all radii in proportion to its
+size. The redundant trial r is one unit a side, drawn alike and placed by
+the same order at rank 33, the unit of bit 9 next to bit 4's rank 32, so the
+two trials of 16 LSB sit at the same radius. It has its own track and bus,
+and bit 9 keeps 31 units.
+
+The cell cdac_units is the same drawing with each MSB, r and E unit's plate
+and track on nets of their own. Its extraction gives each unit's coupling
+onto its own top plate, which scripts/lsb_parasitic.py prints split into the
 plate's rim, the unit's track and its share of its bus. The result by bit is
 listed in this table for both sides, from the bench unit_coupling in the CI
-run of commit 42ef895, beside the mean a unit coupled in the first release,
+run of commit 14c9a2d, beside the mean a unit coupled in the first release,
 from the review of that release. The tracks and buses couple less than
 0.00005 fF a unit onto the top plates, and a unit beside the other side's
 stubs couples at most 0.005 fF onto the other top plate.
@@ -1068,7 +1153,7 @@ stubs couples at most 0.005 fF onto the other top plate.
      - highest
      - first release, mean
    * - 9
-     - 64
+     - 62
      - 0.5641 fF
      - 0.5599 fF
      - 0.5654 fF
@@ -1097,6 +1182,12 @@ stubs couples at most 0.005 fF onto the other top plate.
      - 0.5637 fF
      - 0.5654 fF
      - 1.263 fF
+   * - r
+     - 2
+     - 0.5641 fF
+     - 0.5641 fF
+     - 0.5641 fF
+     -
    * - 4
      - 2
      - 0.5654 fF
@@ -1114,14 +1205,17 @@ The spread over the 126 MSB units is 0.0062 fF against the 0.02 fF of the
 row unit_coupling_spread. In the same CI run all four cells pass the kit's
 DRC deck and LVS, the array covers 155.6 x 188.4 um (29315 um2) and the lsb
 reset 11.8 um2. The picture is drawn by scripts/layout_png.py from the GDS
-of commit 42ef895 (`make doc/cdac_layout.png`).
+of commit a01edd7 (`make doc/cdac_layout.png`), whose array is the one of
+that CI run.
 
 .. image:: cdac_layout.png
    :alt: Layout of the capacitor array
 
 The register is placed and routed by the kit's stock OpenROAD flow
-(flow/sar_register, `make sar-flow`). The figures of the routed block are
-listed in this table.
+(flow/sar_register, `make sar-flow`). The figures of the routed block in
+the CI run of commit 14c9a2d are listed in this table, and the picture below
+is drawn from the same flow's GDS (`make doc/sar_register_routed.png` on
+commit a01edd7, whose flow reports are identical).
 
 .. list-table::
    :header-rows: 1
@@ -1131,26 +1225,26 @@ listed in this table.
      - value
      - note
    * - cells after synthesis
-     - 142 (29 flops), 2433 um2
+     - 170 (30 flops), 2725 um2
      - sg13g2_stdcell
    * - cells after routing
-     - 224, 3397 um2, and 713 fill cells
-     - 9 clock buffers (sg13g2_buf_8), 44 repair and port buffers
+     - 245, 3616 um2, and 839 fill cells
+     - 9 clock buffers (sg13g2_buf_8), 41 repair and port buffers
    * - core and die
-     - 5842 um2 and 113 x 113 um
-     - 58 % utilisation
+     - 6516 um2 and 117.5 x 117.5 um
+     - 55 % utilisation
    * - routing and DRC violations
      - 0
      - detailed router and antenna check
    * - worst slack at the slow Liberty corner (1.08 V, 125 C)
-     - 0.202 ns setup
-     - sample, 1 ns after the falling edge; hold 0.456 ns
+     - 0.191 ns setup
+     - sample, 1 ns after the falling edge; hold 0.469 ns
    * - worst slack at the fast Liberty corner (1.32 V, -40 C)
-     - 0.192 ns hold
-     - data[8]; setup 0.637 ns
+     - 0.198 ns hold
+     - converted; setup 0.635 ns
    * - flow time, from synthesis to the final GDS
-     - 78 s
-     - one core, in the CI run
+     - 53 s
+     - one core, the steps' own elapsed times in the CI run
 
 The slack is timed on the flow's final database and parasitics with one
 corner's Liberty loaded at a time (flow/sar_register/corner_slack.tcl),
@@ -1159,8 +1253,10 @@ together. Each corner uses the flow's one extraction of the wiring, not a
 maximum at slow and a minimum at fast. The constraints give every cell and
 net a derate of 5 % early and late, comp 6.8 ns after the falling edge, and
 the outputs to the drivers and the sampler 1 ns after their clock edge at
-the clk pin, clock tree included. Those outputs settle in 0.77 to 0.80 ns at
-the slow corner. The whole converter was run once at slow_cold with the
+the clk pin, clock tree included. Those outputs settle within 0.81 ns at the
+slow corner. The code's adder sits between the trial flops and data, and
+b0's decision goes to data[0] past it, so comp's path into data does not
+pass through the adder. The whole converter was run once at slow_cold with the
 register's delay raised from 0.15 ns to 0.9 ns, and every code held (design
 review G5).
 
@@ -1171,8 +1267,8 @@ review G5).
 =========================
 
 The register is verified in Icarus by two testbenches that
-scripts/sar_bench.py builds and runs. Their figures in the CI run are listed
-in this table.
+scripts/sar_bench.py builds and runs. Their figures in the CI run of commit
+14c9a2d are listed in this table.
 
 .. list-table::
    :header-rows: 1
@@ -1182,19 +1278,21 @@ in this table.
      - result
      - what it holds
    * - self-checking bench, rtl/sar_register_tb.sv
-     - 0 failures in 651420 checks
+     - 0 failures in 749762 checks
      - every code 0 to 1023 and 2048 codes from a fixed seed, back to back,
        around a comparator model that decides 6.8 ns after the falling
-       edge. It checks data, valid once per 16 cycles at the start of
-       cycle 0, the trial bits, the windows of sample_top, sample and conv,
-       that sample and conv are never high together, and that no output
-       moves between clock edges. Resets come 1 ns after a rising edge and
+       edge against the DAC level of the outputs as driven (bit 3's hold
+       included). It checks data, valid once per 16 cycles at the start of
+       cycle 0, the eleven trial outputs in every half cycle against a
+       search rebuilt edge by edge (the last trial held through cycle 0),
+       the windows of sample_top, sample and conv, that sample and conv are
+       never high together, and that no output moves between clock edges. Resets come 1 ns after a rising edge and
        0.5 ns before a falling edge, and a 5 ns pulse across a falling edge
        must change nothing.
    * - reset test, rtl/sar_reset_tb.sv
      - 0 unknown outputs
-     - every flop starts unknown (24 output bits unknown before the first
-       edge). After four reset edges all 24 output bits are known, and they
+     - every flop starts unknown (25 output bits unknown before the first
+       edge). After four reset edges all 25 output bits are known, and they
        stay known at each of 64 rising edges after release.
 
 The planted slip tests/faults/register_conv_early.patch, which opens the
@@ -1208,7 +1306,8 @@ close at the falling edge after it (doc/failures.rst, note 4.1).
 
 The figures of merit and the margin of each binding row are recorded as
 goals without bounds in signoff/cuyo.toml and signoff/cdac.toml. Their
-values in the CI run of commit 42ef895 are listed in this table. A margin is positive where the row is met.
+values in the CI run of commit 14c9a2d are listed in this table. A margin is
+positive where the row is met.
 
 .. list-table::
    :header-rows: 1
@@ -1218,22 +1317,22 @@ values in the CI run of commit 42ef895 are listed in this table. A margin is pos
      - value
      - unit
    * - Walden figure of merit, P / (2^ENOB fs), from the power and SNDR rows
-     - 125
+     - 129
      - fJ per step
    * - ENOB from the worst SNDR row at -1 dBFS
-     - 9.58
+     - 9.56
      - bits
    * - margin of the power row
-     - 218
+     - 210
      - uW
    * - margin of the INL row
-     - 0.775
+     - 0.776
      - LSB
    * - margin of the sawtooth row
      - 0.152
      - LSB
    * - margin of the SNDR row
-     - 2.42
+     - 2.31
      - dB
    * - margin of the comparator offset row
      - 3.25
@@ -1245,13 +1344,13 @@ values in the CI run of commit 42ef895 are listed in this table. A margin is pos
      - 0
      - LSB
    * - margin of the register's slack, slow and fast
-     - 0.202 and 0.192
+     - 0.191 and 0.198
      - ns
    * - margin of the register's bench, reset test and route
      - 0, 0 and 0
      - count
    * - margin of the lowest lsb node
-     - 0.061
+     - 0.087
      - V
    * - margin of the TG time constant and its spread
      - 0.158 and 0.064
@@ -1269,8 +1368,9 @@ values in the CI run of commit 42ef895 are listed in this table. A margin is pos
 The ENOB of the figure of merit is taken from the worst SNDR of 90 mismatch
 samples at -1 dBFS, without the 1 dB to full scale. The lowest margin is that
 of the model agreement, which is met at its limit on the one code that
-slow_cold reads low (section 5). The lsb node now stays 61 mV above the
--0.1 V at which an lsb reset switch would start to conduct.
+slow_cold reads low (section 5). The lsb node now stays 87 mV above the
+-0.1 V at which an lsb reset switch would start to conduct, because bit 3's
+plate is held high through the first trial.
 
 15. Runs
 ========
@@ -1286,74 +1386,82 @@ named by the commit of the tree it ran on.
      - commit
      - figures
    * - clean-clone CI, `.ci/run` with an empty HOME
-     - 42ef895
+     - 14c9a2d
      - every row of sections 5 and 6, the goals, the register and flow
        figures, the coupling of the units, the bench times below
    * - `make model-full`
-     - 42ef895
+     - 14c9a2d
      - long-record SNDR, SFDR, INL and DNL, the noise shares, the sampled
        gain, the spectrum (drawn by scripts/plot_spectrum.py)
    * - `make power-blocks`
-     - 42ef895
+     - 14c9a2d
      - power by block at each corner
+   * - `make crossings`
+     - 14c9a2d
+     - section 11
+   * - `make settling`
+     - a01edd7
+     - the redundancy on transistors in section 4
    * - `signoff sim signoff/cuyo.toml comp_noise` at each corner
      - efc0679
      - preamp gain, t_int and the parts of the comparator noise
    * - `signoff sim signoff/cdac.toml` cdac_linearity and
        cdac_unit_bridge_linearity at typical, nominal matching
-     - 42ef895
+     - a01edd7
      - the INL plot of section 7
-   * - `scripts/lsb_parasitic.py` on the extraction of the array
-     - 42ef895
-     - Cp, the lsb node's classes and the bridge width of section 7
    * - adc_dc at slow_cold with 0.9 ns of register delay, in a copy
      - 254701c
      - the timing check of section 12
-   * - `make crossings`
+   * - `make power-blocks`
      - 42ef895
-     - section 11
+     - the ten-trial converter's power in section 10
+
+The design files of a01edd7 and 14c9a2d differ only in the memory bench's
+shunts, which neither make settling nor the runs of the INL plot use. The runs of model-full,
+power-blocks and crossings ran together on the clean clone of the CI run
+after it ended.
 
 Each bench's time for one run on one thread in the clean-clone CI run of
-42ef895, read from the file times of its run folders while the other runs
+14c9a2d, read from the file times of its run folders while the other runs
 shared the 8 cores, is listed in this table with its budget. The run took
-1228 s of wall time, of which the rows of signoff/cuyo.toml took 817 s, its
-three planted faults 268 s and signoff/cdac.toml about 21 s.
+1274 s of wall time, of which the rows of signoff/cuyo.toml took 848 s, its
+three planted faults 292 s and signoff/cdac.toml about 20 s.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - one run, CI of 42ef895
+     - one run, CI of 14c9a2d
      - budget
    * - adc_dc
-     - 308 to 334 s, over its budget
+     - 314 to 326 s, over its budget
      - 5 min
    * - adc_power
-     - 484 s, over its budget
+     - 521 s, over its budget
      - 8 min
    * - model_codes
-     - 312 to 329 s
+     - 357 to 371 s, over its budget
      - 6 min
    * - comp_offset
-     - 5 to 10 s a sample
+     - 5 to 8 s a sample
      - 10 s
    * - comp_decision
-     - 3 to 4 s
+     - 4 to 5 s
      - 10 s
    * - cdac_linearity
-     - 0 to 3 s a sample
+     - 1 to 3 s a sample
      - 10 s
    * - sampler_tracking
-     - 4 to 5 s
+     - 5 s
      - 10 s
    * - bias_start
      - 2 s
      - 10 s
    * - model_sndr
-     - 16 to 26 s a sample
+     - 15 to 25 s a sample
      - 30 s
    * - sar_bench
-     - 2 s
+     - 5 s
      - 30 s
    * - sar_flow
      - 2 s for the corner timing in the run
@@ -1362,13 +1470,12 @@ three planted faults 268 s and signoff/cdac.toml about 21 s.
      - under 1 s
      - 10 s
 
-adc_dc and adc_power ran over their budgets of the plan in this run, where
-the previous release's CI took 294 to 309 s and 438 s (CI run of commit
-3884a6b). Run side by side at typical with four other runs, adc_dc on the
-first release's array took 7.4 minutes and on the redrawn one 8.0 minutes,
-so about 8 % comes from the redrawn array, whose units carry 7 to 9 fF more
-each from their bottom plates to the vss grid and shields, and the rest from
-the load on the machine. Both stay on the pending list until they keep
-within budget. The SNDR at
-nominal matching is a row of its own, which the planted TG slip now aims at
-with 3 model runs in place of the 90 of the sndr row.
+adc_dc, adc_power and model_codes ran over their budgets of the plan in this
+run. The ten-trial converter's CI took 308 to 334 s, 484 s and 312 to 329 s
+for them (CI run of commit 42ef895), so the eleventh trial and the held bit
+3 add about 2 % to adc_dc and 8 % to adc_power, whose register gained a
+flop and an adder, while model_codes, which runs adc_dc and three block
+benches, took 12 % longer. All three stay on the pending list until they
+keep within budget. The SNDR at nominal matching is a row of its own, which
+the planted TG slip aims at with 3 model runs in place of the 90 of the
+sndr row.
