@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts/yosys_to_spice.py"
 
@@ -106,16 +108,14 @@ def test_one_bit_port_renamed(tmp_path):
     assert subckt_line(output.read_text()) == [".subckt", "top", "d1", "d0", "q", "vdd", "vss"]
 
 
-def test_rename_of_a_vector_is_refused(tmp_path):
-    result, _ = convert(tmp_path, "--rename", "data=x")
+@pytest.mark.parametrize("rename, message", [
+    ("data=x", "--rename data: not a one-bit port"),
+    ("carry=c", "--rename carry: no such port"),
+])
+def test_rename_that_cannot_apply_is_refused(tmp_path, rename, message):
+    result, _ = convert(tmp_path, "--rename", rename)
     assert result.returncode != 0
-    assert "--rename data: not a one-bit port" in result.stderr
-
-
-def test_rename_of_a_missing_port_is_refused(tmp_path):
-    result, _ = convert(tmp_path, "--rename", "carry=c")
-    assert result.returncode != 0
-    assert "--rename carry: no such port" in result.stderr
+    assert message in result.stderr
 
 
 # ----------------------------------------------------------------------------
