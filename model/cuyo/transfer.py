@@ -189,21 +189,25 @@ def boundary_dnl(weights, codes=SEGMENT_CODES):
     return dnl(weights)[np.asarray(codes) - 1]
 
 
-def sawtooth(weights):
-    """Step the LSB segment leaves at each boundary 16m - 1, |15 LSB - L15| / LSB."""
+def sawtooth(weights, levels=None):
+    """Step the LSB segment leaves at each boundary 16m - 1, |15 LSB - L15| / LSB.
+
+    levels are the search's transitions of these weights, when already found.
+    """
     weights = np.asarray(weights, dtype=float)
-    lsb = endpoint_lsb(transitions(weights))
+    lsb = endpoint_lsb(transitions(weights) if levels is None else levels)
     segment_full_scale = weights[SEGMENT_TRIALS].sum()
     return abs((SEGMENT - 1) * lsb - segment_full_scale) / lsb
 
 
 def figures(weights):
-    differential = dnl(weights)
+    levels = transitions(weights)
+    differential = levels_dnl(levels)
     segment = differential[SEGMENT_CODES - 1]
     carry = differential[CARRY_CODES - 1]
     return {
-        "inl_lsb":          float(np.max(np.abs(inl(weights)))),
-        "sawtooth_lsb":     float(sawtooth(weights)),
+        "inl_lsb":          float(np.max(np.abs(levels_inl(levels)))),
+        "sawtooth_lsb":     float(sawtooth(weights, levels)),
         "boundary_dnl_lsb": float(max(np.max(np.abs(segment)), np.max(np.abs(carry)))),
         "segment_dnl_lsb":  float(np.max(np.abs(segment))),
         "carry_dnl_lsb":    float(np.max(np.abs(carry))),
