@@ -131,6 +131,14 @@ the same trap is not walked into twice.
    converge, and the same deck then reads 188.9 uV of residue, within the
    137 to 226 uV of the other samples at slow_cold.
 
+2.11 Power bench stopped in reset with the eleven-trial register
+   During design, adc_power at typical stopped at 13.9 ns, in reset with
+   every node quiet, with its step cut to 6e-22 s on node vref. The same
+   deck ran on with a minimum conductance of 1e-11 S, with 1 Tohm shunts,
+   with a reltol of 1e-4 or with a step limit of 200 ps. The bench takes
+   gmin=1e-11, ten times the default, which draws about 12 pA a junction at
+   1.2 V.
+
 3. Layout and extraction
 ========================
 
