@@ -10,7 +10,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build cdac layout convert test signoff lock clean crossings power-blocks settling
+.PHONY: all setup build cdac layout convert test signoff lock clean crossings power-blocks settling \
+        memory fullscale
 
 all: build
 
@@ -146,7 +147,7 @@ settling: setup cosim layout
 	rm -rf $(SETTLING_OUT) $(FIRST_RELEASE_DIR)
 	mkdir -p $(SETTLING_OUT) $(FIRST_RELEASE_DIR)
 	git archive $(FIRST_RELEASE) | tar -x -C $(FIRST_RELEASE_DIR)
-	cp benches/adc_settling.sp $(FIRST_RELEASE_DIR)/benches/
+	cp benches/adc_settling.sp benches/adc_inputs.inc $(FIRST_RELEASE_DIR)/benches/
 	cp characterization/settling.toml $(FIRST_RELEASE_DIR)/characterization/
 	$(MAKE) -C $(FIRST_RELEASE_DIR) cosim layout > $(SETTLING_OUT)/first_release_build.log 2>&1
 	$(MAKE) -j2 $(SETTLING_OUT)/present.log $(SETTLING_OUT)/first_release.log
@@ -160,4 +161,35 @@ $(SETTLING_OUT)/present.log:
 $(SETTLING_OUT)/first_release.log:
 	cd $(FIRST_RELEASE_DIR) && $(SETTLING_RUN) --out build/settling > $(abspath $@).part 2>&1 \
 	    || { cat $(abspath $@).part; exit 1; }
+	mv $@.part $@
+
+# -----------------------------------------------------------------------------
+# Memory and full scale under the package
+# -----------------------------------------------------------------------------
+
+# The memory bench and the whole converter read the same two codes at
+# slow_cold; the full-scale inputs run at fast_hot, where the reset leaks.
+PACKAGE_OUT := build/package_runs
+
+memory: setup cosim layout
+	rm -rf $(PACKAGE_OUT)/memory
+	$(MAKE) -j2 $(PACKAGE_OUT)/memory/top_memory.log $(PACKAGE_OUT)/memory/adc_memory.log
+	grep -h "^top_memory\|^adc_memory" $(PACKAGE_OUT)/memory/*.log
+
+fullscale: setup cosim layout
+	rm -rf $(PACKAGE_OUT)/fullscale
+	$(MAKE) $(PACKAGE_OUT)/fullscale/adc_fullscale.log
+	grep -h "^adc_fullscale" $(PACKAGE_OUT)/fullscale/adc_fullscale.log
+
+# sim exits 1 when a run fails, which stops make here
+$(PACKAGE_OUT)/memory/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim characterization/package.toml $* --corner slow_cold -j 1 \
+	    --out $(@D)/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(PACKAGE_OUT)/fullscale/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim characterization/package.toml $* --corner fast_hot -j 1 \
+	    --out $(@D)/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@

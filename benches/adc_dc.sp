@@ -7,5 +7,6 @@ adc_dc: whole converter, eight DC inputs
 .include spice/cuyo_split.spice
 
 .param conversions = 8
+.include benches/adc_inputs.inc
 .include benches/adc_frame.inc
 .end

@@ -9,14 +9,20 @@
 .param tfirst = 5n
 .param tedge  = 100p
 .param vcmin  = 0.45
-.param step   = {1.7/7}
 .param tstart = {tfirst + 6*tper}
 .param tc1 = {tstart + 10*tper}  tc2 = {tc1 + 16*tper}  tc3 = {tc2 + 16*tper}
 .param tc4 = {tc3 + 16*tper}     tc5 = {tc4 + 16*tper}  tc6 = {tc5 + 16*tper}
 .param tc7 = {tc6 + 16*tper}
 .param tstop  = {tstart + (16*conversions + 3)*tper}
 .csparam tper = {tper}
-.csparam step = {step}
+.csparam x1 = {x1}
+.csparam x2 = {x2}
+.csparam x3 = {x3}
+.csparam x4 = {x4}
+.csparam x5 = {x5}
+.csparam x6 = {x6}
+.csparam x7 = {x7}
+.csparam x8 = {x8}
 .csparam tstop = {tstop}
 .csparam conversions = {conversions}
 .csparam tstart = {tstart}
@@ -27,44 +33,52 @@
 * which holds every code and takes a third of the time of 1e-4.
 .option reltol=1e-3
 
+* With the 4 um top-plate reset, the operating point at slow_cold failed by
+* gmin and source stepping for the input of code 370, and the transient
+* ramp that ngspice falls back on leaves latches undecided. 1 Tohm from
+* every node to ground lets gmin stepping finish.
+.option rshunt=1e12
+
 * ---------------------------------------------------------------------------
 * Supplies and sources, with their source impedances
 * ---------------------------------------------------------------------------
-Vdd      vdd      0  {vdd}
-Vref     vref_src 0  {vref}
-Rref     vref_src vref_l 10
-Lref     vref_l   vref   1n
+* vdd, vss, vdd_d, vss_d and vref come through the package's pins; the
+* inputs, the clock and reset are driven against the board's ground.
+.include benches/package.inc
 
 Vclk     clk_src 0 PULSE(0 {vdd} {tfirst - tedge/2} {tedge} {tedge} {tper/2 - tedge} {tper})
 Rclk     clk_src clk 50
-* reset is held for six cycles, while the array tracks and vcm settles
+* Reset is held for six cycles, while the array tracks. vcm is still
+* settling at the first sample, which lengthens the sampling delay but
+* leaves a DC input's code.
 Vrst     rst_src 0 PWL(0 0 {tstart - 0.5*tper} 0 {tstart - 0.5*tper + tedge} {vdd})
 Rrst     rst_src rst_n 50
 
-* input frame k is applied from cycle 10 of frame k - 1, while the TGs are off
-Vinp     inp_src 0 PWL(0 {vcmin - 0.85/2}
-+   {tc1} {vcmin + (-0.85 + 0*step)/2} {tc1 + 1n} {vcmin + (-0.85 + 1*step)/2}
-+   {tc2} {vcmin + (-0.85 + 1*step)/2} {tc2 + 1n} {vcmin + (-0.85 + 2*step)/2}
-+   {tc3} {vcmin + (-0.85 + 2*step)/2} {tc3 + 1n} {vcmin + (-0.85 + 3*step)/2}
-+   {tc4} {vcmin + (-0.85 + 3*step)/2} {tc4 + 1n} {vcmin + (-0.85 + 4*step)/2}
-+   {tc5} {vcmin + (-0.85 + 4*step)/2} {tc5 + 1n} {vcmin + (-0.85 + 5*step)/2}
-+   {tc6} {vcmin + (-0.85 + 5*step)/2} {tc6 + 1n} {vcmin + (-0.85 + 6*step)/2}
-+   {tc7} {vcmin + (-0.85 + 6*step)/2} {tc7 + 1n} {vcmin + (-0.85 + 7*step)/2})
-Vinn     inn_src 0 PWL(0 {vcmin + 0.85/2}
-+   {tc1} {vcmin - (-0.85 + 0*step)/2} {tc1 + 1n} {vcmin - (-0.85 + 1*step)/2}
-+   {tc2} {vcmin - (-0.85 + 1*step)/2} {tc2 + 1n} {vcmin - (-0.85 + 2*step)/2}
-+   {tc3} {vcmin - (-0.85 + 2*step)/2} {tc3 + 1n} {vcmin - (-0.85 + 3*step)/2}
-+   {tc4} {vcmin - (-0.85 + 3*step)/2} {tc4 + 1n} {vcmin - (-0.85 + 4*step)/2}
-+   {tc5} {vcmin - (-0.85 + 4*step)/2} {tc5 + 1n} {vcmin - (-0.85 + 5*step)/2}
-+   {tc6} {vcmin - (-0.85 + 5*step)/2} {tc6 + 1n} {vcmin - (-0.85 + 6*step)/2}
-+   {tc7} {vcmin - (-0.85 + 6*step)/2} {tc7 + 1n} {vcmin - (-0.85 + 7*step)/2})
+* Each deck sets its differential inputs x1 to x8. Input k + 1 is applied
+* from cycle 10 of conversion k, while the TGs are off.
+Vinp     inp_src 0 PWL(0 {vcmin + x1/2}
++   {tc1} {vcmin + x1/2} {tc1 + 1n} {vcmin + x2/2}
++   {tc2} {vcmin + x2/2} {tc2 + 1n} {vcmin + x3/2}
++   {tc3} {vcmin + x3/2} {tc3 + 1n} {vcmin + x4/2}
++   {tc4} {vcmin + x4/2} {tc4 + 1n} {vcmin + x5/2}
++   {tc5} {vcmin + x5/2} {tc5 + 1n} {vcmin + x6/2}
++   {tc6} {vcmin + x6/2} {tc6 + 1n} {vcmin + x7/2}
++   {tc7} {vcmin + x7/2} {tc7 + 1n} {vcmin + x8/2})
+Vinn     inn_src 0 PWL(0 {vcmin - x1/2}
++   {tc1} {vcmin - x1/2} {tc1 + 1n} {vcmin - x2/2}
++   {tc2} {vcmin - x2/2} {tc2 + 1n} {vcmin - x3/2}
++   {tc3} {vcmin - x3/2} {tc3 + 1n} {vcmin - x4/2}
++   {tc4} {vcmin - x4/2} {tc4 + 1n} {vcmin - x5/2}
++   {tc5} {vcmin - x5/2} {tc5 + 1n} {vcmin - x6/2}
++   {tc6} {vcmin - x6/2} {tc6 + 1n} {vcmin - x7/2}
++   {tc7} {vcmin - x7/2} {tc7 + 1n} {vcmin - x8/2})
 Rinp     inp_src vinp 500
 Rinn     inn_src vinn 500
 
 * ---------------------------------------------------------------------------
 * Converter and its output loads
 * ---------------------------------------------------------------------------
-Xadc vdd 0 vref vinp vinn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cuyo_split
+Xadc vdd vss vdd_d vss_d vref vinp vinn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid cuyo_split
 Cd9 d9 0 10f
 Cd8 d8 0 10f
 Cd7 d7 0 10f
@@ -78,7 +92,7 @@ Cd0 d0 0 10f
 Cvalid valid 0 10f
 
 .control
-save i(Vdd) i(Vref) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+save i(Vdd) i(Vdd_d) i(Vref) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.lsb_p) v(xadc.lsb_n) v(xadc.conv)
 * Steps may grow to 0.5 ns between edges. At typical, the default cap of one
 * print step took a fifth more time and gave the same eight codes.
@@ -106,6 +120,15 @@ let vdd_now = supply
 let half = supply/2
 let previous = 0
 let frame = 0
+let inputs = vector(8)
+let inputs[0] = x1
+let inputs[1] = x2
+let inputs[2] = x3
+let inputs[3] = x4
+let inputs[4] = x5
+let inputs[5] = x6
+let inputs[6] = x7
+let inputs[7] = x8
 repeat $&conversions
   let strobe = -1
   let rise = frame + 1
@@ -127,7 +150,7 @@ repeat $&conversions
   meas tran level8  find v(d2) at=$&tread
   meas tran level9  find v(d1) at=$&tread
   meas tran level10 find v(d0) at=$&tread
-  let vin = -0.85 + frame*$&step
+  let vin = inputs[frame]
   echo "$&vin $&vdd_now $&level0 $&level1 $&level2 $&level3 $&level4 $&level5 $&level6 $&level7 $&level8 $&level9 $&level10" >> codes.txt
   let frame = frame + 1
   unlet level0 level1 level2 level3 level4 level5 level6 level7 level8 level9 level10

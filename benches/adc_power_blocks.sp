@@ -13,10 +13,12 @@ adc_power_blocks: whole converter power split by block
 * saved ahead of the frame's transient, which runs in its own control block
 .control
 save i(v.xadc.vsense_vdd_sampler) i(v.xadc.vsense_vdd_driver) i(v.xadc.vsense_vdd_bias)
-+ i(v.xadc.vsense_vdd_preamp) i(v.xadc.vsense_vdd_latch) i(v.xadc.vsense_vdd_register)
-+ i(v.xadc.vsense_vref_driver) i(v.xadc.vsense_vref_bias)
++ i(v.xadc.vsense_vdd_preamp) i(v.xadc.vsense_vdd_latch) i(v.xadc.vsense_vdd_vdd_bank)
++ i(v.xadc.vsense_vdd_d_register) i(v.xadc.vsense_vdd_d_register_bank)
++ i(v.xadc.vsense_vref_driver) i(v.xadc.vsense_vref_bias) i(v.xadc.vsense_vref_vref_bank)
 .endc
 
+.include benches/adc_inputs.inc
 .include benches/adc_frame.inc
 
 * At slow_cold the operating point of the cell register's latches did not
@@ -37,7 +39,7 @@ let to = tstart + 16*conversions*tper
 * ---------------------------------------------------------------------------
 * a failed measure keeps its old value, so each is preset and checked
 let total = 0
-foreach block sampler driver bias preamp latch register
+foreach block sampler driver bias preamp latch vdd_bank
   let current = 1e9
   meas tran current avg i(v.xadc.vsense_vdd_{$block}) from=$&from to=$&to
   if current ge 1e8
@@ -48,7 +50,20 @@ foreach block sampler driver bias preamp latch register
   let total = total + microwatts
   echo "power_{$block}_uw = $&microwatts"
 end
-foreach block driver bias
+* the register and its bank on their own supply
+foreach block register register_bank
+  let current = 1e9
+  meas tran current avg i(v.xadc.vsense_vdd_d_{$block}) from=$&from to=$&to
+  if current ge 1e8
+    echo "error: supply current of $block not measured"
+    quit 1
+  end
+  let microwatts = 1e6*current*supply
+  let total = total + microwatts
+  echo "power_{$block}_uw = $&microwatts"
+end
+
+foreach block driver bias vref_bank
   let current = 1e9
   meas tran current avg i(v.xadc.vsense_vref_{$block}) from=$&from to=$&to
   if current ge 1e8
@@ -63,9 +78,11 @@ end
 * every block's sum against the sources' own
 let idd = 1
 let iref = 1
-meas tran idd  avg i(Vdd)  from=$&from to=$&to
-meas tran iref avg i(Vref) from=$&from to=$&to
-let sources = -1e6*(idd*supply + iref*refv)
+let iddd = 1
+meas tran idd  avg i(Vdd)   from=$&from to=$&to
+meas tran iddd avg i(Vdd_d) from=$&from to=$&to
+meas tran iref avg i(Vref)  from=$&from to=$&to
+let sources = -1e6*((idd + iddd)*supply + iref*refv)
 echo "power_blocks_uw = $&total"
 echo "power_uw = $&sources"
 .endc

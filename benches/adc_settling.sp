@@ -7,6 +7,7 @@ adc_settling: whole converter, eight DC inputs, DAC error in the first trials
 .include spice/cuyo_split.spice
 
 .param conversions = 8
+.include benches/adc_inputs.inc
 .include benches/adc_frame.inc
 
 * ---------------------------------------------------------------------------

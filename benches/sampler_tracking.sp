@@ -1,6 +1,6 @@
 Sampler tracking time constant against input level
 * =============================================================================
-* sampler_tracking.sp    TG time constant over the input range
+* sampler_tracking.sp    Input path time constants over the input range
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -48,61 +48,44 @@ xdriver vdd 0 vref bits bits bits bits bits bits bits bits bits bits bits conv
 xbias   vdd 0 vref vbp vcm bias
 xpreamp vdd 0 vbp top_n top_p outp outn preamp
 
-.save v(inp_src) v(vinp) v(bp9) v(top_p)
+.save v(inp_src) v(vinp) v(top_p) v(bp9) v(bp8) v(bp7) v(bp6) v(bp5) v(bpr) v(bp4) v(bpe)
++ v(inn_src) v(vinn) v(top_n) v(bn9) v(bn8) v(bn7) v(bn6) v(bn5) v(bnr) v(bn4) v(bne)
 
 * -----------------------------------------------------------------------------
-* Time constant at seven input levels
+* Time constants of every input plate at seven levels
 * -----------------------------------------------------------------------------
 
-* tau_ns is the TG share alone, taken from the current through the bit 9 TG:
-* (v(vinp) - v(bp9)) / (v(bp9) - v(top_p)) = j w R C. The 500 ohm source share
-* is printed beside it as tau_source_ns. The top-plate reset share is constant
-* over the input, so it delays the sample without distortion and is left out.
+* Each row holds one plate at one level of its own side's input, with two
+* time constants in ns. The TG share comes from the current through the
+* plate's TG, (v(vin) - v(plate)) / (v(plate) - v(top)) = j w R C. The path
+* delay runs from the ideal source behind the 500 ohm to the charge that the
+* plate holds, v(plate) - v(top), so it takes in the source, the TG and the
+* top-plate reset. The N side sits at 0.9 V less the P side's level.
 .control
 set frequency = 1e6
-let omega = 2 * pi * $frequency
 let levels = vector(7) * 0.8 / 6 + 0.05
-let tau_max = 0
-let tau_min = 1
-let tau_source = 0
-let done = 0
-shell rm -f tau.txt
+shell rm -f tracking.txt
+echo "# plate level_v tg_tau_ns path_tau_ns" > tracking.txt
 
 let k = 0
 while k < 7
-  let level = levels[k]
-  let level_n = 0.9 - level
-  alter vinp_src dc = $&level
+  setplot const
+  let level_p = levels[k]
+  let level_n = 0.9 - level_p
+  alter vinp_src dc = $&level_p
   alter vinn_src dc = $&level_n
   ac lin 1 $frequency $frequency
 
-  let ratio = (v(vinp) - v(bp9)) / (v(bp9) - v(top_p))
-  let pin = v(vinp) / v(inp_src)
-  let tg_k = imag(ratio) / const.omega
-  let source_k = -imag(pin) / real(pin) / const.omega
-  set tg_value = $&tg_k
-  set source_value = $&source_k
-  setplot const
+  foreach plate 9 8 7 6 5 r 4 e
+    let tg_p = imag((v(vinp) - v(bp$plate)) / (v(bp$plate) - v(top_p))) / (2 * pi * $frequency) * 1e9
+    let tg_n = imag((v(vinn) - v(bn$plate)) / (v(bn$plate) - v(top_n))) / (2 * pi * $frequency) * 1e9
+    let path_p = -ph((v(bp$plate) - v(top_p)) / v(inp_src)) / (2 * pi * $frequency) * 1e9
+    let path_n = -ph((v(bn$plate) - v(top_n)) / v(inn_src)) / (2 * pi * $frequency) * 1e9
+    echo "bp$plate $&level_p $&tg_p $&path_p" >> tracking.txt
+    echo "bn$plate $&level_n $&tg_n $&path_n" >> tracking.txt
+  end
 
-  let tau_k = $tg_value
-  let tau_max = max(tau_max, tau_k)
-  let tau_min = min(tau_min, tau_k)
-  let tau_source = max(tau_source, $source_value)
-  let tau_k_ns = tau_k * 1e9
-  echo "$&level $&tau_k_ns" >> tau.txt
-  let done = done + 1
   let k = k + 1
-end
-
-if done = 7 and tau_min > 0 and tau_max >= tau_min
-  let tau_ns = tau_max * 1e9
-  let tau_spread_ns = (tau_max - tau_min) * 1e9
-  let tau_source_ns = tau_source * 1e9
-  echo "tau_ns = $&tau_ns"
-  echo "tau_spread_ns = $&tau_spread_ns"
-  echo "tau_source_ns = $&tau_source_ns"
-else
-  echo "sampler_tracking: a time constant is missing or not positive"
 end
 .endc
 

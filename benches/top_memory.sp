@@ -71,10 +71,9 @@ Top-plate reset memory after the swing from the DAC state to the input
 * Supplies and inputs
 * ---------------------------------------------------------------------------
 
-vvdd     vdd       0          {vdd}
-vvref    vref_src  0          {vref}
-rref     vref_src  vref_wire  10
-lref     vref_wire vref       1n
+* vdd, vss and vref through the package, as in the whole-converter benches;
+* the register's pins are not used here.
+.include benches/package.inc
 
 vinp_src inp_src   0          {0.45 + x_now/2}
 rinp     inp_src   vinp       500
@@ -124,24 +123,24 @@ rb0     b0_src    b0         50
 * Blocks
 * ---------------------------------------------------------------------------
 
-xsampler vdd 0 vinp vinn vcm sample sample_top top_p top_n reset_n
+xsampler vdd vss vinp vinn vcm sample sample_top top_p top_n reset_n
 + bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bn9 bn8 bn7 bn6 bn5 bnr bn4 bne
 + sampler
-xrlp     lsb_p     reset_n    0         lsb_reset
-xrln     lsb_n     reset_n    0         lsb_reset
+xrlp     lsb_p     reset_n    vss       lsb_reset
+xrln     lsb_n     reset_n    vss       lsb_reset
 
-xcdac 0 top_p top_n lsb_p lsb_n
+xcdac vss top_p top_n lsb_p lsb_n
 + bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bp3 bp2 bp1 bp0 bpt
 + bn9 bn8 bn7 bn6 bn5 bnr bn4 bne bn3 bn2 bn1 bn0 bnt
 + cdac
 
-xdriver vdd 0 vref b9 b8 b7 b6 b5 br b4 b3 b2 b1 b0 conv
+xdriver vdd vss vref b9 b8 b7 b6 b5 br b4 b3 b2 b1 b0 conv
 + bp9 bp8 bp7 bp6 bp5 bpr bp4 bpe bp3 bp2 bp1 bp0 bpt
 + bn9 bn8 bn7 bn6 bn5 bnr bn4 bne bn3 bn2 bn1 bn0 bnt
 + cdac_driver
 
-xbias   vdd 0 vref vbp vcm bias
-xpreamp vdd 0 vbp top_n top_p outp outn preamp
+xbias   vdd vss vref vbp vcm bias
+xpreamp vdd vss vbp top_n top_p outp outn preamp
 
 .save v(top_p) v(top_n)
 

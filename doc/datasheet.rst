@@ -63,7 +63,11 @@ The pins of the top level, cuyo_split, are listed in this table.
    * - vdd, vss
      - supply
      - 1.14 to 1.26 V
-     - core supply and ground
+     - analog supply and ground, also the DAC's low level
+   * - vdd_d, vss_d
+     - supply
+     - 1.14 to 1.26 V, equal to vdd
+     - supply and ground of the register and its clock tree
    * - vref
      - input
      - 0.9 V
@@ -103,15 +107,15 @@ drives the converter through the source impedances given here.
    * - condition
      - value
      - note
-   * - supply vdd
+   * - supplies vdd and vdd_d
      - 1.14 to 1.26 V
-     -
+     - each pin through 0.3 ohm and 1.5 nH, vss and vss_d too
    * - temperature
      - -40 to 85 C
      -
    * - reference vref
      - 0.9 V
-     - through 10 ohm and 1 nH
+     - through 0.3 ohm and 1.5 nH
    * - input common mode
      - 0.45 V
      - each input through 500 ohm
@@ -121,6 +125,57 @@ drives the converter through the source impedances given here.
    * - output load
      - 10 fF
      - on each of data[9:0] and valid
+
+Every supply, ground and reference pin is modelled as an ideal source behind
+0.3 ohm and 1.5 nH, the bond wire, lead and board trace of a plastic
+package, in every bench that runs the whole converter (adc_dc, adc_power,
+model_codes, vref_error, register_timing and the memory bench). Mutual
+inductance between pins is left out, so each pin returns its own current.
+The reference returns through vss. On the board, vref needs a source of
+0.9 V that holds its average current of about 35 uA within the package's
+impedance; the charge of each trial is taken from the bank on chip. vdd and
+vdd_d must be equal to within the 1.14 to 1.26 V range, because the
+register's outputs drive the analog blocks directly.
+
+The decoupling on chip is listed in this table. Each MOS bank is a row of
+gate capacitors in series with an rppd near the characteristic impedance
+sqrt(L/C) of its pins' loop, which damps the package's resonance. None of
+the banks is drawn yet, so the areas are gate and resistor areas from the
+schematics, and the capacitances are from AC runs of each bank alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 26 30
+
+   * - net
+     - block
+     - capacitance and damping
+     - area
+   * - vref to vss
+     - cdac_driver, local MIM bank
+     - 21.7 pF, undamped
+     - 16 MIM of 30 x 30 um
+   * - vref to vss
+     - vref_bank
+     - 80 pF of NMOS gate behind 10 ohm (four sections of 20 pF behind
+       40 ohm)
+     - 6400 um² of gate, 4 rppd of 5 x 0.5 um
+   * - vdd to vss
+     - vdd_bank
+     - 59 pF (typical), 49 pF behind 7.7 ohm and 10 pF local
+     - 4800 um² of gate, 4 rppd of 6.5 x 0.5 um
+   * - vdd_d to vss_d
+     - register_bank
+     - 29.6 pF (typical), 25 pF behind 10 ohm and 5 pF local
+     - 2400 um² of gate, 5 rppd of 4 x 0.5 um
+   * - vbp to vdd
+     - bias
+     - 4.6 pF of PMOS gate
+     - 400 um² of gate
+   * - vcm to vss
+     - bias
+     - 7.5 pF of MIM
+     - 8 MIM of 25 x 25 um
 
 The corners of the sign-off are listed in this table. The three crossings of
 section 11 add fast devices at low supply and each device corner against the
@@ -795,8 +850,8 @@ samples on a 1024-point record.
 ======================
 
 The SNDR comes from the model, which takes at each corner and sample the
-measured bit weights of the extracted array, the TG time constant against
-input, the comparator noise, kT/C at the corner's temperature and
+measured bit weights of the extracted array, the delay of the input path
+against input, the comparator noise, kT/C at the corner's temperature and
 capacitance, and the memory of the top-plate reset. The comparator noise is
 an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices make no noise in a transient. The spectrum below is the model's
@@ -866,15 +921,20 @@ against the plan's 590 uV, because its comparator noise is the highest.
 
 The memory term is e[n] = alpha (x[n] - x[n-1]), with alpha from the
 top_memory bench, which steps the DAC state of a previous code to a new
-input and reads the top plates at the sampling instant. It is linear, so at
-one tone it moves the signal bin alone, and its share is zero within the
-method's resolution of about 26 uV, which re-rounding the record alone
-leaves at slow_cold's alpha. One three-conversion run of the whole converter at
-slow_cold read two to four times more residue than the bench, and the part
-that depends on the converter's state would take at most 0.28 dB by hand
-calculation (signoff/pending, memory_whole_converter). The tracking term
-takes the time constant of the P-side bit 9 TG for every TG
-(signoff/pending, tracking_one_tg).
+input and reads the top plates at the sampling instant. With the 4 um reset
+NMOS the bench reads 1.6 uV for a step of 0.499 V at slow_cold, and the
+whole converter reads 1.2 uV for the same two codes (`make memory`, section
+15). The 2 um switch of the first release left 167 uV on the bench and
+239 uV on the whole converter under the package (failure note 1.7).
+
+The tracking term takes the delay of the whole input path, from the source
+behind its 500 ohm to the charge held on each plate, at seven levels for
+every plate of both sides, and each side's delay is the mean of its plates
+weighted by their measured transfers. The delay is applied whole, so the
+model samples as late as the transistors do. Its even part varies by
+0.21 ns over the input range at slow_cold, where the TGs' share alone
+varies by 0.26 ns for the widest spread of one TG (r), against 0.28 ns for
+each.
 
 9. Comparator
 =============

@@ -258,7 +258,7 @@ capacitor on the top and bottom plates classified by its other net (variants
 of the drawing were extracted without DRC), and a probe of the whole converter
 at three corners with vref through 0.3 ohm and 1.5 nH. No requirement was
 eased. X1 and X2 are fixed by the redrawn array of section 9.1 of the plan,
-and A1 to A5 are left to later steps of section 9.
+and A1 to A5 by the package step of section 9.3.
 
 .. list-table::
    :header-rows: 1
@@ -330,10 +330,15 @@ and A1 to A5 are left to later steps of section 9.
      - Every whole-converter bench feeds its supplies through package models,
        and vref gets a damped decoupling bank on chip, sized against the
        redundancy of the eleventh trial.
-     - Not built yet. Left to the package step (section 9.3 of the plan),
-       with the redundancy of section 9.2. To be covered by a bench printing
-       the vref error at each decision instant at every corner, and by adc_dc
-       under package models.
+     - Built. Every whole-converter bench feeds vdd, vss, vdd_d, vss_d and
+       vref through 0.3 ohm and 1.5 nH each. vref_bank holds 80 pF of NMOS
+       gate behind 10 ohm. The bench vref_error reads vref - vss at every
+       decision instant of two conversions at ±0.88 V, and the rows
+       vref_error_redundant (4 LSB) and vref_error_lsb_trials (0.1 LSB) hold
+       it at every corner. The failing case was not reproduced on this
+       bench. Without the bank it read 0.022 LSB at slow_cold, because the
+       vss pin's inductance and the other blocks' decoupling share the loop,
+       so the bank is sized by the plan and not by a failing run.
    * - A2
      - The model's tracking term takes the TGs' share of the time constant
        alone. The 500 ohm source drives 1.3 to 2.2 pF of TG capacitance that
@@ -343,9 +348,11 @@ and A1 to A5 are left to later steps of section 9.
      - medium
      - The model takes the time constant of the whole input path, source and
        TGs, and a row of the project holds that path's spread.
-     - Not built yet. Left to the package step (section 9.3 of the plan). To
-       be covered by sampler_tracking on the whole path and by the tracking
-       share of model_sndr.
+     - Built. sampler_tracking measures every TG of both sides and the
+       whole path from the source to each plate's charge, and the row
+       input_path_tau_spread (0.28 ns) holds the path's spread. model_sndr
+       applies each side's delay weighted by its plates. make sine compares
+       the transistor codes of a sine with the model's.
    * - A3
      - The supplies have no decoupling, and the register shares the analog
        supply. The clock tree's 0.65 pF switches at the falling edge, the
@@ -354,9 +361,11 @@ and A1 to A5 are left to later steps of section 9.
      - medium
      - The register gets supply pins of its own (vdd_d and vss_d) with damped
        decoupling, and the analog vdd gets MOS decoupling on chip.
-     - Not built yet. Left to the package step (section 9.3 of the plan). To
-       be covered by adc_dc and adc_power under package models, and by the
-       register's timing on the packaged supply.
+     - Built. The register and its clock tree take vdd_d and vss_d, with
+       register_bank (29.6 pF behind 10 ohm), and vdd_bank puts 59 pF
+       behind 7.7 ohm on the analog supply. Covered by adc_dc, adc_power
+       and model_codes under package models at every corner they run, and
+       by register_timing.
    * - A4
      - With 0.2 V of overdrive at slow_cold the 2 um reset NMOS settles the
        top plate only to about e^-7.8 in 55 ns. A time constant 25 % longer
@@ -365,9 +374,11 @@ and A1 to A5 are left to later steps of section 9.
      - low
      - The reset NMOS is widened to about 4 um, and its leakage at fast_hot
        is checked again at ±0.88 V.
-     - Not built yet. Left to the package step (section 9.3 of the plan). To
-       be covered by the memory bench and the whole converter at slow_cold,
-       and by adc_dc at ±0.88 V at fast_hot.
+     - Built. The reset NMOS is 4 um (failure note 1.7). make memory reads
+       the residue of the same step on the memory bench and on the whole
+       converter at slow_cold, and make fullscale converts ±0.88 V and
+       inputs 0.2 LSB from the transitions next to them at fast_hot, each
+       to its ideal code.
    * - A5
      - The tail node follows the lower top plate and kicks the tail's gate,
        which sits on a 15 uA diode with a time constant of about 6 to 7 ns.
@@ -375,9 +386,11 @@ and A1 to A5 are left to later steps of section 9.
        15.4 ns.
      - low
      - vbp is decoupled to vdd.
-     - Not built yet. Left to the package step (section 9.3 of the plan). To
-       be covered by a bench reading the top-plate difference at the decision
-       instant after a full-scale trial.
+     - Built. Two PMOS gates of 200 um² put 4.6 pF from vbp to vdd. The
+       bench trial_settling reads top_n - top_p at b8's decision instant
+       after a full-scale b9 against its settled value, held by the row
+       trial_settling (0.25 LSB) at every corner. The kick on vbp fell from
+       5.1 mV to 0.7 mV at slow_cold.
 
 The same review found the comparator noise bench fair to conservative, and
 the weight bench, kT/C, the sampled gain and the memory term consistent with
@@ -392,8 +405,9 @@ smaller than at the converter's input.
 Section 9 of the plan was reviewed before design against the specification,
 the whole plan and the first release, by reading and hand calculation only.
 Its five findings changed the plan as listed below, and no requirement was
-eased. F5 is built with the redundant trial. The other fixes are not built
-yet, and each is left to the step of section 9 named in its row.
+eased. F5 is built with the redundant trial and F3 with the package step.
+The other fixes are not built yet, and each is left to the step of section
+9 named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +459,13 @@ yet, and each is left to the step of section 9 named in its row.
      - 20 to 30 pF of damped decoupling on vdd_d is placed beside the cell
        rows, because the kit's decap cells break M1.b. The register's output
        timing at the slow corner is shown on the packaged supply.
-     - Not built yet. Left to the package step (section 9.3 of the plan). To
-       be covered by adc_power and the register's timing under package
-       models.
+     - Built. register_bank holds 29.6 pF of PMOS gate, 25 pF of it behind
+       10 ohm. The bench register_timing runs the routed register as the
+       kit's transistors with its wire capacitance from the flow's SPEF, on
+       vdd_d and vss_d through the package, and the row
+       register_output_timing holds every output to the drivers and the
+       sampler within 1 ns at slow_cold. adc_power runs the same netlist on
+       the same supply.
    * - F4
      - A decoupled one-branch vbp needs 100 to 180 ns a pF to wake, and vcm
        (80 kOhm on 7.5 pF) about 600 ns, against 250 ns of idle time at

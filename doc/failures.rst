@@ -59,6 +59,14 @@ the same trap is not walked into twice.
    down. The E and MSB drivers now leave high-Z about 0.8 ns after conv, and
    the CI run reads -0.065 V at fast_hot.
 
+1.7 Top-plate reset still too slow under the package
+   With the supplies and vref through the package at slow_cold, the memory
+   bench read 167 uV of residue for a 0.499 V step (codes 370 to 654) and
+   the whole converter 239 uV for the same two codes, both from the 2 um
+   reset NMOS, which at 0.2 V of overdrive settles the top plate only to
+   about e^-7.8 in the 55 ns of sampling. The NMOS is now 4 um. The same
+   two runs read 1.6 uV and -4.1 uV (make memory).
+
 2. Benches
 ==========
 
@@ -138,6 +146,23 @@ the same trap is not walked into twice.
    with a reltol of 1e-4 or with a step limit of 200 ps. The bench takes
    gmin=1e-11, ten times the default, which draws about 12 pA a junction at
    1.2 V.
+
+2.12 Whole converter without an operating point at slow_cold
+   With the 4 um top-plate reset and the package, the operating point of
+   the whole converter at slow_cold failed by gmin and source stepping for
+   the input of code 370 (adc_memory), and adc_dc fell back on the
+   transient ramp, which can leave latches undecided. The frame of the
+   whole-converter benches now sets 1 Tohm from every node to ground, which
+   lets gmin stepping finish, as in the memory bench and the power split.
+
+2.13 Power bench stopped on a package pin
+   The first adc_power run under the package, at typical, stopped at 327 ns
+   with its step cut to 6e-22 s on node vdd_pin, the node between the vdd
+   lead's resistance and its inductance, which held no capacitance. Two
+   runs with the register's routed wire capacitance added ran through, one
+   with 0.5 pF from each pin node to the board and one without the 1 Tohm
+   shunts, at 399.3 and 398.1 uW. The package model keeps the 0.5 pF of
+   each lead, which sits on the board's side of the inductance.
 
 3. Layout and extraction
 ========================

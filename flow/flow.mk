@@ -11,6 +11,7 @@ FLOW_LOGS    := $(FLOW_WORK)/logs/$(FLOW_DESIGN)
 FLOW_SYNTH   := $(FLOW_RESULTS)/1_2_yosys.v
 FLOW_GDS     := $(FLOW_RESULTS)/6_final.gds
 FLOW_FINAL   := $(FLOW_RESULTS)/6_final.v
+FLOW_SPEF    := $(FLOW_RESULTS)/6_final.spef
 FLOW_SLACK   := $(FLOW_REPORTS)/corner_slow.rpt $(FLOW_REPORTS)/corner_fast.rpt
 FLOW_LIBERTY  = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
@@ -59,12 +60,13 @@ $(FLOW_REPORTS)/corner_%.rpt: $(FLOW_GDS) $(FLOW_DIR)/corner_slack.tcl
 # adc_power simulates the routed netlist of the flow's own synthesis as the
 # kit's transistors, so the clock tree and the buffers that repair added
 # draw their power too. Fill cells hold no transistors and are not in it.
+# Each net carries its routed wire capacitance from the flow's SPEF.
 build/sar_register.json: $(FLOW_GDS)
 	yosys -q -l build/sar_register_json.log \
 	    -p "read_liberty -lib $(FLOW_LIBERTY); read_verilog $(FLOW_FINAL); hierarchy -check -top sar_register; write_json $@"
 
 build/sar_register_cells.spice: build/sar_register.json scripts/yosys_to_spice.py
-	$(PYTHON) scripts/yosys_to_spice.py $< $(STDCELL_SPICE) $@ \
+	$(PYTHON) scripts/yosys_to_spice.py $< $(STDCELL_SPICE) $@ --spef $(FLOW_SPEF) \
 	    --top sar_register --prefix bits=b --prefix data=d --rename r=br \
 	    --ports "clk rst_n comp bits r conv sample sample_top data valid"
 

@@ -22,3 +22,31 @@ model-full: layout
 	done
 	$(PYTHON) -m cuyo.model_full $(MODEL_FULL_OUT) $(MODEL_FULL_CORNERS)
 	$(PYTHON) scripts/plot_spectrum.py $(MODEL_FULL_OUT) $(MODEL_FULL_OUT)/spectrum.png
+
+# -----------------------------------------------------------------------------
+# Sine on the transistors against the model
+# -----------------------------------------------------------------------------
+
+SINE_OUT     ?= build/sine
+SINE_CORNERS := typical slow_cold
+SINE_PHASES  := 0,120,240
+
+.PHONY: sine
+
+# Each corner runs the model's block benches, then the whole converter at
+# every starting phase, the phases side by side and the two corners too. sim exits 1 when a run fails, which stops make here.
+sine: export PYTHONPATH := $(CURDIR)/model$(if $(PYTHONPATH),:$(PYTHONPATH))
+sine: export OMP_NUM_THREADS := 1
+sine: cosim layout
+	rm -rf $(SINE_OUT)
+	$(MAKE) -j2 $(SINE_CORNERS:%=$(SINE_OUT)/%.log)
+	$(PYTHON) -m cuyo.sine $(SINE_OUT) $(SINE_CORNERS)
+
+$(SINE_OUT)/%.log:
+	mkdir -p $(SINE_OUT)/$*
+	$(SIGNOFF) sim characterization/sine.toml model_sndr --corner $* --samples 0 -j 1 \
+	    --out $(SINE_OUT)/$*/model > $@.part 2>&1 || { cat $@.part; exit 1; }
+	$(SIGNOFF) sim characterization/sine.toml adc_sine --corner $* --samples 0 -j 3 \
+	    --at phase=$(SINE_PHASES) --out $(SINE_OUT)/$*/sine >> $@.part 2>&1 \
+	    || { cat $@.part; exit 1; }
+	mv $@.part $@

@@ -1,10 +1,11 @@
 # =============================================================================
 # block_supplies.py    Top level with a sensed supply per block
 # =============================================================================
-"""Write a copy of the cuyo_split subcircuit in which every block draws vdd
-and vref through its own zero-volt source, so that a bench can split the
-supply and reference power by block. The copy is a measuring fixture for
-benches only and is written into build/, never into spice/.
+"""Write a copy of the cuyo_split subcircuit in which every block draws vdd,
+vdd_d and vref through its own zero-volt source, so that a bench can split
+the supply, register supply and reference power by block. The copy is a
+measuring fixture for benches only and is written into build/, never into
+spice/.
 """
 
 import argparse
@@ -12,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-SUPPLIES = ("vdd", "vref")
+SUPPLIES = ("vdd", "vdd_d", "vref")
 
 
 def instances(lines):

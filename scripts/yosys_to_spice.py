@@ -74,6 +74,54 @@ def name_nets(module, prefixes, renames):
     return names, ports
 
 
+def spef_names(module, names):
+    """SPEF net name of every named bit, mapped to its SPICE net."""
+    by_spef = {}
+    for wire_name, wire in module["netnames"].items():
+        width = len(wire["bits"])
+        offset = wire.get("offset", 0)
+        for position, bit in enumerate(wire["bits"]):
+            if not isinstance(bit, int) or bit not in names:
+                continue
+            if width == 1 and "offset" not in wire:
+                spef = wire_name
+            else:
+                index = offset + (width - 1 - position if wire.get("upto") else position)
+                spef = f"{wire_name}[{index}]"
+            by_spef[spef] = names[bit]
+    return by_spef
+
+
+def read_wire_loads(spef_path, by_spef):
+    """Total capacitance of each routed net, in farads, by SPICE net."""
+    try:
+        text = Path(spef_path).read_text()
+    except OSError as error:
+        sys.exit(f"{spef_path}: {error.strerror}")
+    unit = re.search(r"^\*C_UNIT\s+([0-9.eE+-]+)\s+(FF|PF)\s*$", text, re.MULTILINE)
+    if not unit:
+        sys.exit(f"{spef_path}: no *C_UNIT line")
+    scale = float(unit.group(1)) * (1e-15 if unit.group(2) == "FF" else 1e-12)
+    mapped = {}
+    block = re.search(r"^\*NAME_MAP\s*\n(.*?)^\*(?!\d)", text, re.MULTILINE | re.DOTALL)
+    for line in (block.group(1).splitlines() if block else []):
+        fields = line.split()
+        if len(fields) == 2 and fields[0].startswith("*"):
+            mapped[fields[0]] = fields[1].replace("\\", "")
+    loads = {}
+    for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.MULTILINE):
+        name = mapped.get(key, key).replace("\\", "")
+        if name not in by_spef:
+            sys.exit(f"{spef_path}: net {name} is not in the netlist")
+        try:
+            loads[by_spef[name]] = float(value) * scale
+        except ValueError:
+            sys.exit(f"{spef_path}: capacitance {value} of net {name} is not a number")
+    if not loads:
+        sys.exit(f"{spef_path}: no *D_NET section")
+    return loads
+
+
 def net(bit, names):
     if isinstance(bit, str):
         sys.exit(f"constant {bit} on a cell pin, run hilomap before writing")
@@ -98,6 +146,8 @@ def main():
     parser.add_argument("--rename", action="append", default=[],
                         metavar="PORT=NET",
                         help="name the net of a one-bit port NET")
+    parser.add_argument("--spef", help="routed parasitics, each net's total as a capacitor "
+                        "to vss")
     args = parser.parse_args()
 
     prefixes = dict(item.split("=", 1) for item in args.prefix)
@@ -124,6 +174,13 @@ def main():
             else:
                 sys.exit(f"pin {pin} of {kind} is not connected")
         lines.append(f"x{index} " + " ".join(pins) + f" {kind}")
+
+    # Each routed net's wire capacitance, couplings included, is lumped to
+    # vss, which is enough for the supply's charge and the output delays.
+    if args.spef:
+        loads = read_wire_loads(args.spef, spef_names(module, names))
+        for index, (name, farads) in enumerate(sorted(loads.items()), 1):
+            lines.append(f"cwire{index} {name} vss {farads:.4e}")
 
     rule = "* " + "=" * 76
     header = [

@@ -28,6 +28,17 @@ xpdio3   vbp  vbp   vdd  vdd  sg13_lv_pmos  w=2u  l=1u
 +        as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xwvbp    vbp  vdd   cparasitic  c=20f
 
+* vbp decoupling to vdd, about 4.6 pF of PMOS gate at Vsg near 0.6 V.
+* A top-plate step moves the preamp's tail node, which kicks vbp through
+* the tail's gate-drain capacitance by about 5 mV on the 0.6 pF of the
+* mirror gates alone, and the kick took 10 ns and more to recover. With the
+* decoupling it is 0.7 mV at slow_cold. Start-up slows by about 0.2 us
+* (13 uA into 4.6 pF over 0.6 V), well inside bias_start.
+xcvbp1   vdd  vbp   vdd  vdd  sg13_lv_pmos  w=200u  l=1u  ng=20
++        as=41p ad=38p ps=228.2u pd=207.6u
+xcvbp2   vdd  vbp   vdd  vdd  sg13_lv_pmos  w=200u  l=1u  ng=20
++        as=41p ad=38p ps=228.2u pd=207.6u
+
 * ------------------------------------------------------------------------------
 * Common-mode divider
 * ------------------------------------------------------------------------------

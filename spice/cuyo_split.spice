@@ -13,7 +13,9 @@
 .include latch.spice
 .include bias.spice
 
-.subckt cuyo_split vdd vss vref vinp vinn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid
+* vdd_d and vss_d supply the register and its clock tree alone, so that
+* their charge at each clock edge does not return through the analog ground.
+.subckt cuyo_split vdd vss vdd_d vss_d vref vinp vinn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid
 
 * ---------------------------------------------------------------------------
 * Sampling and array
@@ -46,7 +48,18 @@ Xlatch vdd vss clk outp outn comp latch
 * Register
 * ---------------------------------------------------------------------------
 Xregister clk rst_n comp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 br conv sample sample_top
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd vss sar_register
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd_d vss_d sar_register
+
+* ---------------------------------------------------------------------------
+* Supply decoupling
+* ---------------------------------------------------------------------------
+Xregister_bank vdd_d vss_d register_bank
+Xvdd_bank      vdd   vss   vdd_bank
+
+* ---------------------------------------------------------------------------
+* Reference decoupling
+* ---------------------------------------------------------------------------
+Xvref_bank     vref  vss   vref_bank
 
 * ---------------------------------------------------------------------------
 * Wire loads between blocks, estimated

@@ -52,12 +52,12 @@ xtgpp4    vinp      sample_p  bp4       vdd  sg13_lv_pmos w=5.625u l=0.3u as=1.6
 xtgnpe    vinp      sample_n  bpe       vss  sg13_lv_nmos w=2.81u l=0.3u as=0.8149p ad=0.8149p ps=6.2u pd=6.2u
 xtgppe    vinp      sample_p  bpe       vdd  sg13_lv_pmos w=5.625u l=0.3u as=1.631p ad=1.631p ps=11.83u pd=11.83u
 
-* Top-plate reset. The NMOS must settle a 0.25 V step on the top plate to
-* a tenth of an LSB in the 55 ns after the TGs close, which sets 2 um. Its
-* leakage with the top plate at -0.15 V at fast_hot grows with it, but only
-* the first trial of an input near full scale goes that low. The PMOS
-* carries the reset while vcm sits high after power-up.
-xrtnp     top_p     reset_n   vcm       vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* Top-plate reset. With 0.2 V of overdrive at slow_cold a 2 um NMOS settles
+* the top plate only to about e^-7.8 in the 55 ns of sampling, so it is
+* 4 um. Its leakage with the top plate at -0.15 V at fast_hot doubles with
+* it, but only the first trial of an input near full scale goes that low.
+* The PMOS carries the reset while vcm sits high after power-up.
+xrtnp     top_p     reset_n   vcm       vss  sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xrtpp     top_p     reset_p   vcm       vdd  sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * Wire from the array's top-plate pin, which no drawn cell holds yet: about
@@ -86,8 +86,8 @@ xtgpn4    vinn      sample_p  bn4       vdd  sg13_lv_pmos w=5.625u l=0.3u as=1.6
 xtgnne    vinn      sample_n  bne       vss  sg13_lv_nmos w=2.81u l=0.3u as=0.8149p ad=0.8149p ps=6.2u pd=6.2u
 xtgpne    vinn      sample_p  bne       vdd  sg13_lv_pmos w=5.625u l=0.3u as=1.631p ad=1.631p ps=11.83u pd=11.83u
 
-* Top-plate reset, narrow to hold leakage at fast_hot
-xrtnn     top_n     reset_n   vcm       vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* Top-plate reset, as on the P side
+xrtnn     top_n     reset_n   vcm       vss  sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xrtpn     top_n     reset_p   vcm       vdd  sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * Wire from the array's top-plate pin

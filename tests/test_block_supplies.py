@@ -55,8 +55,9 @@ def test_product_top_level_splits_every_block(tmp_path):
                              ROOT / "spice/cuyo_split.spice", output],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "vdd: sampler driver bias preamp latch register" in result.stdout
-    assert "vref: driver bias" in result.stdout
+    assert "vdd: sampler driver bias preamp latch vdd_bank" in result.stdout
+    assert "vdd_d: register register_bank" in result.stdout
+    assert "vref: driver bias vref_bank" in result.stdout
 
 
 def test_missing_file_fails_with_its_name(tmp_path):

@@ -21,7 +21,8 @@ def slow_sine(model):
 
 def parameters(**changes):
     record = {"plates": plates_with(), "vref": 0.9, "comparator_noise_v": 0.0,
-              "ktc_noise_v": 0.0, "tau_levels_v": [0.05, 0.85], "tau_s": [0.0, 0.0],
+              "ktc_noise_v": 0.0, "tau_levels_v": [0.05, 0.85], "tau_p_s": [0.0, 0.0],
+              "tau_n_s": [0.0, 0.0],
               "memory_alpha": 0.0}
     record.update(changes)
     return record

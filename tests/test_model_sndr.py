@@ -13,7 +13,9 @@ from cuyo.records import RecordError
 
 CASES = Path(__file__).parent / "cases"
 
-TAU_ROWS = "".join(f"{0.05 + k * 0.8 / 6:.6f} {0.03 + 0.01 * k:.4f}\n" for k in range(7))
+TAU_ROWS = "".join(f"b{side}{plate} {0.05 + k * 0.8 / 6:.6f} {0.03 + 0.01 * k:.4f} "
+                   f"{3.9 + 0.02 * k:.4f}\n"
+                   for k in range(7) for side in "pn" for plate in "98765r4e")
 NOISE_LOG = "preamp_gain = 5.4\nnoise_uv = 150.0\n"
 MEMORY_LOG = ("memory_step_v = 0.499219\nmemory_residue_uv = 153.3\n"
               "top_residue_step_uv = 159.8\ntop_residue_flat_uv = 6.4\n")
@@ -38,7 +40,7 @@ def signoff_run(tmp_path, monkeypatch):
             else:
                 (folder / "weights.txt").write_text(records["weights"])
         if deck == "benches/sampler_tracking.sp":
-            (folder / "tau.txt").write_text(TAU_ROWS)
+            (folder / "tracking.txt").write_text(TAU_ROWS)
         if deck == "benches/adc_dc.sp":
             (folder / "codes.txt").write_text((CASES / "codes_typical.txt").read_text())
         return records.get(deck, "")

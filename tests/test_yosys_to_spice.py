@@ -130,11 +130,16 @@ ROUTED_PORTS = [("clk", "input", 1), ("comp", "input", 1), ("conv", "output", 1)
 
 
 def flow_options():
-    """Options that the cell netlist rule of flow/flow.mk gives the script."""
+    """Options that the cell netlist rule of flow/flow.mk gives the script,
+    less the routed parasitics, which only the flow writes."""
     text = (ROOT / "flow/flow.mk").read_text().replace("\\\n", " ")
     for line in text.splitlines():
         if "scripts/yosys_to_spice.py $<" in line:
-            return shlex.split(line.split("$@", 1)[1])
+            options = shlex.split(line.split("$@", 1)[1])
+            if "--spef" in options:
+                at = options.index("--spef")
+                del options[at:at + 2]
+            return options
     raise AssertionError("flow/flow.mk runs no scripts/yosys_to_spice.py")
 
 
@@ -159,3 +164,58 @@ def test_cell_netlist_pins_match_the_cosimulation_view(tmp_path):
 
     cosim = (ROOT / "spice/sar_register_cosim.spice").read_text()
     assert subckt_line(output.read_text()) == subckt_line(cosim)
+
+
+# -----------------------------------------------------------------------------
+# Routed wire loads
+# -----------------------------------------------------------------------------
+
+SPEF = """*SPEF "IEEE 1481-1998"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*NAME_MAP
+*1 out
+*2 data\\[1\\]
+*PORTS
+out O
+*D_NET *1 0.002
+*CONN
+*END
+*D_NET *2 0.001
+*CONN
+*END
+"""
+
+
+def convert_with_spef(tmp_path, spef_text):
+    path, kit = netlist(tmp_path)
+    design = json.loads(path.read_text())
+    design["modules"]["top"]["netnames"] = {"out": {"bits": [4]}, "data": {"bits": [5, 6]}}
+    path.write_text(json.dumps(design))
+    spef = tmp_path / "top.spef"
+    spef.write_text(spef_text)
+    output = tmp_path / "top.spice"
+    result = subprocess.run([sys.executable, SCRIPT, path, kit, output, "--top", "top",
+                             "--prefix", "data=d", "--spef", spef],
+                            capture_output=True, text=True)
+    return result, output
+
+
+def test_spef_totals_become_capacitors_to_vss(tmp_path):
+    result, output = convert_with_spef(tmp_path, SPEF)
+    assert result.returncode == 0, result.stderr
+    wires = sorted(line.split()[1:] for line in output.read_text().splitlines()
+                   if line.startswith("cwire"))
+    assert wires == [["d1", "vss", "1.0000e-15"], ["out", "vss", "2.0000e-15"]]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("*2 data\\[1\\]", "*2 other"), "net other is not in the netlist"),
+    (("*C_UNIT 1 PF\n", ""), "no *C_UNIT line"),
+    (("*D_NET *2 0.001", "*D_NET *2 lots"), "capacitance lots of net data[1]"),
+])
+def test_bad_spef_fails_with_its_reason(tmp_path, change, message):
+    result, output = convert_with_spef(tmp_path, SPEF.replace(*change))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()

@@ -43,6 +43,7 @@ class SarModel:
         self.comparator_noise = comparator_noise_v
         self.ktc_noise = ktc_noise_v
         self.tau_table = tau_table
+        self.tau_sides = side_tables(tau_table)
         self.memory_alpha = memory_alpha
         self.dac_error = trial_errors(dac_error_v)
         self.gain_p = sum(plates[f"bp{name}"] for name in SAMPLED_PLATES)
@@ -70,10 +71,16 @@ class SarModel:
     # Sampling: tracking error e = -tau(v) dv/dt, kT/C referred to the input
     # -------------------------------------------------------------------------
 
-    def tau(self, volts):
-        if self.tau_table is None:
+    def tau(self, volts, side="p"):
+        """Input path delay of one side at its own input level, in seconds.
+
+        The whole delay is applied, not only its change with level. A
+        constant part only shifts the phase of a tone, but it sets when the
+        converter samples against its clock edge.
+        """
+        if self.tau_sides is None:
             return np.zeros_like(volts)
-        levels, taus = self.tau_table
+        levels, taus = self.tau_sides[side]
         return np.interp(volts, levels, taus)
 
     def memory(self, differential, previous=None):
@@ -92,8 +99,8 @@ class SarModel:
         vinp = np.asarray(vinp, dtype=float)
         vinn = np.asarray(vinn, dtype=float)
         error = self.memory(vinp - vinn, previous) if self.memory_alpha else 0.0
-        vinp = vinp - self.tau(vinp) * slope_p + error / 2
-        vinn = vinn - self.tau(vinn) * slope_n - error / 2
+        vinp = vinp - self.tau(vinp, "p") * slope_p + error / 2
+        vinn = vinn - self.tau(vinn, "n") * slope_n - error / 2
         held = self.gain_p * vinp - self.gain_n * vinn
         if rng is not None and self.ktc_noise > 0:
             held = held + rng.normal(0.0, self.ktc_noise, held.shape) * (self.gain_p + self.gain_n) / 2
@@ -123,6 +130,29 @@ class SarModel:
         """Held level at which each code 1..1023 begins, without noise."""
         levels = transitions(self.weights, self.dac_error / self.vref)
         return self.vref * (levels - self.zero) + self.offset
+
+
+def side_tables(tau_table):
+    """Delay tables {"p": (levels, taus), "n": (levels, taus)} of both sides.
+
+    A single (levels, taus) pair serves both sides alike.
+    """
+    if tau_table is None:
+        return None
+    if isinstance(tau_table, dict):
+        if set(tau_table) != {"p", "n"}:
+            raise ValueError(f"delay tables are keyed {sorted(tau_table)}, not p and n")
+        tables = tau_table
+    else:
+        tables = {"p": tau_table, "n": tau_table}
+    checked = {}
+    for side, (levels, taus) in tables.items():
+        levels = np.asarray(levels, dtype=float)
+        taus = np.asarray(taus, dtype=float)
+        if levels.shape != taus.shape or levels.size < 2 or np.any(np.diff(levels) <= 0):
+            raise ValueError(f"delay table of side {side} needs rising levels, one delay each")
+        checked[side] = (levels, taus)
+    return checked
 
 
 def trial_errors(by_trial):

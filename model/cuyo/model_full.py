@@ -19,6 +19,7 @@ SLOW_CYCLES     = 7
 SLOW_POINTS     = 1 << 20
 SLOW_LEVEL_DBFS = 20 * np.log10(1.02)
 TONE_LEVEL_DBFS = -1.0
+TAU_KEYS        = ("tau_levels_v", "tau_p_s", "tau_n_s")
 
 
 def model_record(folder, corner):
@@ -30,6 +31,9 @@ def model_record(folder, corner):
     missing = [name for name in PLATE_NAMES if name not in record.get("plates", {})]
     if missing:
         raise RecordError(f"{found[0]}: plates lack {', '.join(missing)}")
+    missing = [name for name in TAU_KEYS if name not in record]
+    if missing:
+        raise RecordError(f"{found[0]}: no delay table {', '.join(missing)}")
     return record
 
 

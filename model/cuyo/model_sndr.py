@@ -11,8 +11,9 @@ import numpy as np
 
 from .converter import (SarModel, input_ktc_noise, noise_shares, sampled_gain, sine_codes,
                         sndr_db)
-from .records import RecordError, read_rows
+from .records import RecordError
 from .spice import environment, printed_figure, run_bench
+from .tracking import LEVELS, read_table, side_delays
 from .transfer import FULL_SCALE, CODES, read_plates
 
 SINE_CYCLES     = 101
@@ -66,8 +67,10 @@ def block_figures(folder):
     run_bench("benches/cdac_linearity.sp", folder / "cdac_linearity")
     plates = read_plates(folder / "cdac_linearity/weights.txt")
 
+    # Each side's delay weighs its plates by their measured transfers, as the
+    # sampled charge does.
     run_bench("benches/sampler_tracking.sp", folder / "sampler_tracking")
-    levels, taus = np.array(read_rows(folder / "sampler_tracking/tau.txt", 2, 7)).T
+    delays = side_delays(read_table(folder / "sampler_tracking/tracking.txt"), plates)
 
     noise_log = run_bench("benches/comp_noise.sp", folder / "comp_noise")
     noise_uv = printed_figure(noise_log, "noise_uv", folder / "comp_noise/run.log")
@@ -75,8 +78,9 @@ def block_figures(folder):
     memory_log = run_bench("benches/top_memory.sp", folder / "top_memory")
     residue_uv, step_v = read_memory(memory_log, folder / "top_memory/run.log")
 
-    return {"plates": plates, "tau_levels_v": levels, "tau_ns": taus, "noise_uv": noise_uv,
-            "residue_uv": residue_uv, "step_v": step_v}
+    return {"plates": plates, "tau_levels_v": LEVELS, "tau_p_ns": delays["p"],
+            "tau_n_ns": delays["n"], "noise_uv": noise_uv, "residue_uv": residue_uv,
+            "step_v": step_v}
 
 
 def build_model(figures, vref, kelvin, cap_corner):
@@ -89,7 +93,8 @@ def build_model(figures, vref, kelvin, cap_corner):
         "ktc_noise_v":        float(input_ktc_noise(sampled_capacitance(cap_corner),
                                                     sampled_gain(plates), kelvin)),
         "tau_levels_v":       [float(level) for level in figures["tau_levels_v"]],
-        "tau_s":              [float(tau) * 1e-9 for tau in figures["tau_ns"]],
+        "tau_p_s":            [float(tau) * 1e-9 for tau in figures["tau_p_ns"]],
+        "tau_n_s":            [float(tau) * 1e-9 for tau in figures["tau_n_ns"]],
         "memory_alpha":       memory_alpha(figures["residue_uv"], figures["step_v"],
                                            sampled_gain(plates)),
     }
@@ -100,8 +105,9 @@ def model_from(parameters):
     return SarModel(parameters["plates"], vref=parameters["vref"],
                     comparator_noise_v=parameters["comparator_noise_v"],
                     ktc_noise_v=parameters["ktc_noise_v"],
-                    tau_table=(np.array(parameters["tau_levels_v"]),
-                               np.array(parameters["tau_s"])),
+                    tau_table={side: (np.array(parameters["tau_levels_v"]),
+                                      np.array(parameters[f"tau_{side}_s"]))
+                               for side in ("p", "n")},
                     memory_alpha=parameters["memory_alpha"])
 
 

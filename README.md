@@ -28,8 +28,11 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, br, conv, sa
 | spice/cdac_driver.spice | bottom-plate drivers from vref, vref decoupling |
 | spice/preamp.spice | PMOS preamplifier with rppd loads |
 | spice/latch.spice | StrongARM latch, SR latch and buffers |
-| spice/bias.spice | current reference and vcm divider |
-| spice/cuyo_split.spice | top level |
+| spice/bias.spice | current reference, vbp decoupling and vcm divider |
+| spice/vref_bank.spice | damped MOS decoupling of vref |
+| spice/vdd_bank.spice | damped MOS decoupling of the analog supply |
+| spice/register_bank.spice | damped MOS decoupling of the register's supply vdd_d |
+| spice/cuyo_split.spice | top level, with the register on its own supply pins vdd_d and vss_d |
 | rtl/sar_register.sv | SAR register |
 | rtl/sar_register_tb.sv, rtl/sar_reset_tb.sv | the register's self-checking testbench and reset test (Icarus) |
 | flow/sar_register | the register's configuration and constraints for the kit's OpenROAD flow |
@@ -70,7 +73,7 @@ The project needs the tools of this machine kind (ngspice 45, Verilator, Yosys, 
 | `make convert` | installs the Python packages, builds the register's d_cosim library, runs the register through the OpenROAD flow for its standard-cell netlist, draws both arrays and the lsb reset into build/gds, and converts the eight DC inputs at the typical corner |
 | `make test` | the same set-up, then the pytest suite and `signoff run` on signoff/cuyo.toml and signoff/cdac.toml |
 
-Four longer runs are make targets outside CI, and the datasheet records their results. `make crossings` runs the shortest bench of each block and adc_dc once at each crossing of the specification's ranges. `make model-full` runs the model at every corner on a 16384-point record and on a slow sine for the full linearity. `make power-blocks` splits the power by block at every corner. `make settling` converts the eight DC inputs at slow_cold with a DAC error of 6 LSB through the trials b9 to r (benches/adc_settling.sp), and the same deck on a copy of the first release, the ten-trial converter of commit eb01d9f. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+Every bench that runs the whole converter feeds its supply, ground and reference pins through the package model of benches/package.inc, 0.3 ohm and 1.5 nH a pin. Seven longer runs are make targets outside CI, and the datasheet records their results. `make crossings` runs the shortest bench of each block and adc_dc once at each crossing of the specification's ranges. `make model-full` runs the model at every corner on a 16384-point record and on a slow sine for the full linearity. `make power-blocks` splits the power by block at every corner. `make settling` converts the eight DC inputs at slow_cold with a DAC error of 6 LSB through the trials b9 to r (benches/adc_settling.sp), and the same deck on a copy of the first release, the ten-trial converter of commit eb01d9f. `make memory` reads the top-plate residue of the same step on the memory bench and on the whole converter at slow_cold. `make fullscale` converts inputs near ±0.88 V at fast_hot, where the top-plate reset leaks. `make sine` converts a sine at 101/1024 of the sample rate from three starting phases at typical and slow_cold and compares every code with the model's. The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## 5. Documents
 
