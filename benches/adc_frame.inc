@@ -36,8 +36,11 @@
 * With the 4 um top-plate reset, the operating point at slow_cold failed by
 * gmin and source stepping for the input of code 370, and the transient
 * ramp that ngspice falls back on leaves latches undecided. 1 Tohm from
-* every node to ground lets gmin stepping finish.
-.option rshunt=1e12
+* every node to ground lets gmin stepping finish. Under the package the
+* transient at slow_cold stopped at 1.34 us with its step cut to 6e-22 s,
+* and a minimum conductance of 1e-11 S, as in the power bench, lets it run
+* on (failure note 2.12).
+.option rshunt=1e12 gmin=1e-11
 
 * ---------------------------------------------------------------------------
 * Supplies and sources, with their source impedances

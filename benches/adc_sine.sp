@@ -42,8 +42,9 @@ adc_sine: whole converter, sine at 101/1024 of the sample rate
 .option reltol=1e-3
 
 * As in the DC benches, 1 Tohm from every node to ground lets the operating
-* point converge at slow_cold.
-.option rshunt=1e12
+* point converge at slow_cold, and a minimum conductance of 1e-11 S keeps
+* the transient's step from collapsing.
+.option rshunt=1e12 gmin=1e-11
 
 * ---------------------------------------------------------------------------
 * Supplies and sources

@@ -465,7 +465,10 @@ The other fixes are not built yet, and each is left to the step of section
        vdd_d and vss_d through the package, and the row
        register_output_timing holds every output to the drivers and the
        sampler within 1 ns at slow_cold. adc_power runs the same netlist on
-       the same supply.
+       the same supply. The failing case was not reproduced: without the
+       bank vdd_d drooped by 98 mV rather than 0.25 to 0.5 V and the outputs
+       settled in 0.68 ns, against 30 mV and 0.70 ns with it, so the bank is
+       kept for the droop and sized by the plan.
    * - F4
      - A decoupled one-branch vbp needs 100 to 180 ns a pF to wake, and vcm
        (80 kOhm on 7.5 pF) about 600 ns, against 250 ns of idle time at

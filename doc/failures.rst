@@ -67,6 +67,17 @@ the same trap is not walked into twice.
    about e^-7.8 in the 55 ns of sampling. The NMOS is now 4 um. The same
    two runs read 1.6 uV and -4.1 uV (make memory).
 
+1.8 First conversion of a sine after a short reset
+   During design, a sine at 101/1024 of the sample rate converted after six
+   cycles of reset read 504 against the model's 507 at typical and 504
+   against 506 at slow_cold on its first conversion, at the phase where the
+   input is steepest. The top plates float at power-up, and their first
+   reset lifted vcm to 0.51 V at typical, where it had not settled by the
+   first sample. The weaker top-plate reset lengthened the sampling delay,
+   and the input moved by 2 to 3 LSB in the extra time. The datasheet asks
+   for 1.1 us of reset after power-up, and the sine run holds reset that
+   long.
+
 2. Benches
 ==========
 
@@ -154,6 +165,11 @@ the same trap is not walked into twice.
    transient ramp, which can leave latches undecided. The frame of the
    whole-converter benches now sets 1 Tohm from every node to ground, which
    lets gmin stepping finish, as in the memory bench and the power split.
+   In the clean-clone CI run of commit bacbeb5, adc_dc at slow_cold then
+   stopped at 1.34 us with its step cut to 6e-22 s, cause unrecorded. The
+   same deck ran through with a minimum conductance of 1e-11 S, as the power
+   bench has (note 2.11), and with a step limit of 200 ps. The frame takes
+   the minimum conductance, which draws about 12 pA a junction.
 
 2.13 Power bench stopped on a package pin
    The first adc_power run under the package, at typical, stopped at 327 ns
