@@ -10,13 +10,15 @@ class RecordError(Exception):
     """A simulator record that is missing, truncated or garbled."""
 
 
-def _number(text, where):
+def number(text, where, what=""):
+    """The finite number in text, or a RecordError naming where it was read."""
+    label = f"{where}: {what} " if what else f"{where}: "
     try:
         value = float(text)
     except ValueError:
-        raise RecordError(f"{where}: '{text}' is not a number") from None
+        raise RecordError(f"{label}'{text}' is not a number") from None
     if not math.isfinite(value):
-        raise RecordError(f"{where}: '{text}' is not a finite number")
+        raise RecordError(f"{label}'{text}' is not a finite number")
     return value
 
 
@@ -49,7 +51,7 @@ def read_named_rows(path, names, columns):
             raise RecordError(f"{where}: unknown name '{name}'")
         if name in rows:
             raise RecordError(f"{where}: '{name}' given twice")
-        rows[name] = [_number(text, where) for text in fields[1:]]
+        rows[name] = [number(text, where) for text in fields[1:]]
     missing = [name for name in names if name not in rows]
     if missing:
         raise RecordError(f"{where}: file ends here, missing {', '.join(missing)}")
@@ -66,7 +68,7 @@ def read_located_rows(path, columns, count=None):
     for where, fields in _lines(path):
         if len(fields) != columns:
             raise RecordError(f"{where}: expected {columns} fields, got {len(fields)}")
-        rows.append((where, [_number(text, where) for text in fields]))
+        rows.append((where, [number(text, where) for text in fields]))
     if count is not None and len(rows) != count:
         raise RecordError(f"{path}: expected {count} rows, got {len(rows)}")
     return rows

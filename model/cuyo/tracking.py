@@ -2,7 +2,6 @@
 # tracking.py    Post script of the sampler_tracking bench
 # =============================================================================
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .converter import SAMPLED_PLATES
-from .records import RecordError
+from .records import RecordError, number
 
 LEVELS          = 0.05 + np.arange(7) * 0.8 / 6     # V, symmetric about 0.45 V
 LEVEL_TOLERANCE = 1e-4                               # V, the deck prints six digits
@@ -31,16 +30,6 @@ def level_index(text, where):
     if abs(LEVELS[index] - level) > LEVEL_TOLERANCE:
         raise RecordError(f"{where}: level {text} V is not one of the bench's seven levels")
     return index
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: '{text}' is not a finite number")
-    return value
 
 
 def read_table(path):

@@ -2,12 +2,11 @@
 # vref_error.py    Post script of the reference error bench
 # =============================================================================
 
-import math
 import os
 import sys
 from pathlib import Path
 
-from .records import RecordError
+from .records import RecordError, number
 
 TRIALS     = ("b9", "b8", "b7", "b6", "b5", "r", "b4", "b3", "b2", "b1", "b0")
 REDUNDANT  = TRIALS[:6]
@@ -18,16 +17,6 @@ CODES      = 1024
 # -----------------------------------------------------------------------------
 # Record
 # -----------------------------------------------------------------------------
-
-def _number(text, where, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: {what} '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: {what} '{text}' is not a finite number")
-    return value
-
 
 def _rows(path):
     path = Path(path)
@@ -53,7 +42,7 @@ def read_errors(path):
     where, fields = first
     if len(fields) != 2 or fields[0] != "reference":
         raise RecordError(f"{where}: expected 'reference VOLTS' first")
-    reference = _number(fields[1], where, "reference")
+    reference = number(fields[1], where, "reference")
     if reference <= 0:
         raise RecordError(f"{where}: reference {reference} V is not positive")
 
@@ -79,12 +68,12 @@ def read_errors(path):
             raise RecordError(f"{where}: trial {trial} of conversion {conversion} given twice")
         if instant_text == "missing":
             raise RecordError(f"{where}: decision instant of trial {trial} in conversion {conversion} is missing")
-        instant = _number(instant_text, where, "decision instant")
+        instant = number(instant_text, where, "decision instant")
         if instant <= 0 or (instants and instant <= instants[-1]):
             raise RecordError(f"{where}: decision instant {instant} s of trial {trial} is not after the one before")
         if error_text == "missing":
             raise RecordError(f"{where}: reference error of trial {trial} in conversion {conversion} is missing")
-        trials[trial] = _number(error_text, where, "reference error")
+        trials[trial] = number(error_text, where, "reference error")
         instants.append(instant)
     if not trials:
         raise RecordError(f"{last_where}: file ends before the first trial")
