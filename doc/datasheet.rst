@@ -27,10 +27,12 @@ Its key features are listed below.
   at nominal matching, where every unit of the array couples alike
 - an eleventh, redundant trial that tolerates a DAC error of -8 to +24 LSB
   at the first trial and ±8 LSB at the next five
-- SNDR of 59.31 dB at 101/1024 fs and -1 dBFS from the model, worst
+- SNDR of 59.52 dB at 101/1024 fs and -1 dBFS from the model, worst
   over corners and mismatch
-- 390 uW at 4 MS/s and the typical corner, register included
-- one 1.2 V supply (1.14 to 1.26 V), -40 to 85 C
+- 399 uW at 4 MS/s and the typical corner, register included
+- one 1.2 V supply (1.14 to 1.26 V) on separate analog and register pins,
+  -40 to 85 C, specified through a package of 0.3 ohm and 1.5 nH a pin,
+  with damped decoupling on chip for vref and both supplies
 - every analog block on sg13_lv devices, the register on sg13g2_stdcell
 
 The block diagram below shows the P side. The N side is its mirror image and
@@ -244,6 +246,50 @@ with rst_n low releases the drivers and puts the top plates on vcm, the next
 falling edge closes the TGs, and the first rising edge with rst_n high starts
 cycle 0. The first valid comes 16 cycles after that edge.
 
+At power-up the top plates float until the first clock edge in reset puts
+them on vcm, and their charge lifts vcm, which then settles through the
+divider in several hundred ns. A vcm above its level weakens the top-plate
+reset and lengthens the sampling delay. rst_n must therefore be held low for
+at least 1.1 us after the supplies and the clock are up, after which vcm is
+within 8 mV of its 0.300 V at typical. Six cycles of reset, as in the DC
+benches, are not enough for a sine's first conversion (failure note 1.8).
+
+The input is sampled through the 500 ohm source, the TGs and the top-plate
+reset, so the converter holds the input of a few ns before the rising edge
+of cycle 4. The effective delay is listed in this table, from the codes of a
+sine at 101/1024 of the sample rate and -1 dBFS, as the delay d for which the
+ideal codes of the input at the edge minus d match the transistors' codes
+(`make sine`, section 15). It matters between the I and Q converters, which
+must see the same delay, and the model applies it whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors, least squares
+     - transistors, codes matched exactly
+     - model
+     - top plates open after the edge
+   * - typical
+     - 4.13 ns
+     - 4.02 to 4.24 ns
+     - 4.08 ns
+     - 0.27 ns
+   * - slow_cold
+     - 5.03 ns
+     - 5.04 to 5.15 ns
+     - 4.86 ns
+     - 0.30 ns
+
+Four conversions at each of three starting phases (0, 120 and 240 degrees)
+were run at each corner after 1.1 us of reset, and every one of the 24
+codes is within 1 LSB of the model's code for the same sampling instant,
+the first conversion after reset included (at most +1 LSB, at slow_cold).
+The model takes the delay of the input path from sampler_tracking, so it
+lags the transistors by 0.05 ns at typical and 0.17 ns at slow_cold, which
+is 0.06 to 0.19 LSB on the steepest part of the sine. The delay sits mostly in
+the top-plate reset's resistance into the array and in the 500 ohm source.
+
 The trials b9 to r are redundant. Their weights in LSB are 496, 256, 128,
 64, 32 and 16, and b4 to b0 follow at 16, 8, 4, 2 and 1, so the trials after
 each of them sum to more than its own weight. The code is the sum of the
@@ -377,7 +423,7 @@ this table.
 The main figures are listed in this table as the lowest, the typical-corner
 and the highest value over the three corners. A mismatch figure is the worst
 of its 30 samples at each corner. The figures come from the clean-clone CI
-run of commit 14c9a2d unless the last column names another run.
+run of commit 5cc3487 unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -390,8 +436,8 @@ run of commit 14c9a2d unless the last column names another run.
      - unit
      - source
    * - \|INL\|, endpoint fit, worst of 30 samples
-     - 0.202
-     - 0.204
+     - 0.201
+     - 0.203
      - 0.224
      - LSB
      - extracted array, cdac_linearity
@@ -414,14 +460,14 @@ run of commit 14c9a2d unless the last column names another run.
      - LSB
      - extracted array, cdac_linearity
    * - largest boundary DNL, worst of 30 samples
-     - 0.261
-     - 0.263
+     - 0.262
+     - 0.262
      - 0.300
      - LSB
      - extracted array, cdac_linearity
    * - largest boundary DNL, nominal matching
-     - 0.006
-     - 0.006
+     - 0.007
+     - 0.007
      - 0.056
      - LSB
      - extracted array, cdac_linearity
@@ -432,34 +478,34 @@ run of commit 14c9a2d unless the last column names another run.
      - fF
      - extracted array, unit_coupling of signoff/cdac.toml
    * - SNDR at 101/1024 fs and -1 dBFS, worst of 30 samples
-     - 59.31
-     - 59.60
-     - 59.97
+     - 59.52
+     - 59.80
+     - 59.80
      - dB
      - model, model_sndr
    * - SNDR at 101/1024 fs and -1 dBFS, nominal matching
-     - 59.76
-     - 60.07
-     - 60.36
+     - 60.02
+     - 60.08
+     - 60.21
      - dB
      - model, model_sndr
    * - SNDR, 16384 points, nominal matching
      - 60.02
-     - 60.31
-     - 60.52
+     - 60.29
+     - 60.46
      - dB
-     - model, make model-full on commit 14c9a2d
+     - model, make model-full on commit 5cc3487
    * - SFDR, 16384 points, nominal matching
-     - 84.4
-     - 84.4
-     - 85.9
+     - 80.4
+     - 83.0
+     - 84.6
      - dBc
-     - model, make model-full on commit 14c9a2d
+     - model, make model-full on commit 5cc3487
    * - comparator offset at the preamp input, \|mean\| + 3 sigma of 30
        samples
-     - 1.10
-     - 1.28
-     - 1.75
+     - 1.20
+     - 1.40
+     - 1.98
      - mV
      - schematic, comp_offset
    * - comparator noise at the preamp input (estimate from .noise)
@@ -467,7 +513,7 @@ run of commit 14c9a2d unless the last column names another run.
      - 145
      - 177
      - uV
-     - schematic, model_sndr in make model-full on commit 14c9a2d
+     - schematic, model_sndr in make model-full on commit 5cc3487
    * - comparator noise at the converter's input, through the sampled gain
        (estimate from .noise)
      - 150
@@ -475,37 +521,73 @@ run of commit 14c9a2d unless the last column names another run.
      - 243
      - uV
      - schematic and extracted array, model_sndr in make model-full on
-       commit 14c9a2d
+       commit 5cc3487
    * - sampled gain, top-plate difference over input difference
      - 0.727
      - 0.743
      - 0.752
      -
-     - extracted array, cdac_linearity in make model-full on commit 14c9a2d
+     - extracted array, cdac_linearity in make model-full on commit 5cc3487
    * - code error, eight DC inputs over ±0.85 V
      - 0
      - 0
-     - 1
+     - 0
      - LSB
      - schematic blocks, extracted array, adc_dc
    * - lowest lsb node while converting
-     - -0.013
-     - -0.013
-     - -0.011
+     - -0.028
+     - -0.027
+     - -0.025
      - V
      - schematic blocks, extracted array, adc_dc
-   * - TG share of the tracking time constant, worst input
-     - 0.087
-     - 0.124
-     - 0.242
+   * - TG share of the tracking time constant, worst TG and input
+     - 0.099
+     - 0.152
+     - 0.288
      - ns
      - schematic, sampler_tracking
-   * - spread of that time constant over 0.05 to 0.85 V
-     - 0.056
-     - 0.095
-     - 0.216
+   * - spread of that time constant over 0.05 to 0.85 V, worst TG
+     - 0.064
+     - 0.119
+     - 0.257
      - ns
      - schematic, sampler_tracking
+   * - delay of the whole input path, source to held charge
+     - 3.86
+     - 4.26
+     - 5.06
+     - ns
+     - schematic, sampler_tracking
+   * - spread of the input path's delay, even part
+     - 0.061
+     - 0.128
+     - 0.214
+     - ns
+     - schematic, sampler_tracking
+   * - vref - vss error at a decision, b9 to r
+     - 0.030
+     - 0.079
+     - 0.079
+     - LSB
+     - schematic blocks, extracted array, vref_error
+   * - vref - vss error at a decision, b4 to b0
+     - 0.022
+     - 0.026
+     - 0.034
+     - LSB
+     - schematic blocks, extracted array, vref_error
+   * - top plates at b8's decision after a full-scale b9, against settled
+     - 0.0023
+     - 0.0023
+     - 0.0053
+     - LSB
+     - schematic blocks, extracted array, trial_settling
+   * - register clock edge to outputs settled, packaged vdd_d, slow_cold
+     - 0.70
+     -
+     - 0.70
+     - ns
+     - routed register with wire capacitance, register_timing
    * - comparator decision, 0.1 LSB after the opposite decision
      - 1.66
      - 2.10
@@ -513,26 +595,26 @@ run of commit 14c9a2d unless the last column names another run.
      - ns
      - schematic, comp_decision
    * - bias settling to 1 % after a 1 us supply ramp
-     - 570
-     - 747
-     - 945
+     - 566
+     - 741
+     - 937
      - ns
      - schematic, bias_start
    * - total power at 4 MS/s
-     - 331
-     - 390
-     - 471
+     - 399
+     - 399
+     - 481
      - uW
      - schematic blocks, extracted array, routed register; adc_power at
-       typical, adc_power_blocks at the other corners (make power-blocks on
-       commit 14c9a2d)
+       typical, adc_power_blocks at fast_hot (make power-blocks on commit
+       5cc3487); slow_cold not measured (section 10)
 
 The min and max columns hold the lowest and highest value over the three
-corners. slow_cold sets the TG time constant and the decision time, and fast_hot sets
-the INL, the offset, the noise and the lowest SNDR. The one code error, at
-slow_cold, is on the input 0.1214 V, which sits 0.08 LSB above its transition
-and reads one code low with the top-plate reset memory of the conversion
-before it (signoff/pending, memory_whole_converter).
+corners. slow_cold sets the time constants and the decision time, and
+fast_hot sets the INL, the offset, the noise and the lowest SNDR. Every code
+of the eight DC inputs is exact at every corner under the package, the
+input 0.1214 V at slow_cold included, which the 2 um top-plate reset of the
+first release took one code low.
 
 6. Specification
 ================
@@ -563,25 +645,25 @@ loads.
      - adc_dc
    * - code error, eight DC inputs, every corner (adc_codes)
      - ±2 LSB
-     - 1 LSB
-     - slow_cold
+     - 0 LSB
+     - every corner
      - schematic blocks, extracted array
      - adc_dc
    * - total power at 4 MS/s (power)
      - 600 uW
-     - 389.8 uW
+     - 399.3 uW
      - typical
      - schematic blocks, extracted array, routed register
      - adc_power, two conversions
    * - comparator offset, \|mean\| + 3 sigma (comparator_offset)
      - ±5 mV
-     - 1.75 mV
+     - -1.98 mV
      - fast_hot
      - schematic
      - comp_offset, 30 samples
    * - comparator offset, stretch (comparator_offset_stretch)
      - ±3.5 mV
-     - 1.75 mV, met
+     - -1.98 mV, met
      - fast_hot
      - schematic
      - comp_offset, 30 samples
@@ -599,20 +681,20 @@ loads.
      - cdac_linearity, 30 samples
    * - SNDR at 101/1024 fs, -1 dBFS (sndr)
      - 57 dB
-     - 59.31 dB
-     - fast_hot sample 4
+     - 59.52 dB
+     - fast_hot sample 21
      - model with the extracted array
      - model_sndr, 30 samples
    * - SNDR at typical, stretch (sndr_typical_stretch)
      - 59.5 dB
-     - 59.60 dB, met
-     - typical sample 4
+     - 59.80 dB, met
+     - typical sample 19
      - model with the extracted array
      - model_sndr, 30 samples
    * - model code against transistor code (model_agreement)
      - ±1 LSB
-     - 1 LSB
-     - slow_cold
+     - 0 LSB
+     - every corner
      - model and schematic blocks, extracted array
      - model_codes
    * - failed checks of the register bench (sar_bench_failures)
@@ -647,19 +729,26 @@ loads.
      - sar_flow
    * - lowest lsb node while converting (lsb_node_low, project)
      - -0.1 V
-     - -0.013 V
+     - -0.028 V
      - fast_hot
      - schematic blocks, extracted array
      - adc_dc
-   * - TG share of the time constant (tg_tau, project)
+   * - TG share of the time constant, every TG (tg_tau, project)
      - 0.4 ns
-     - 0.242 ns
+     - 0.288 ns
      - slow_cold
      - schematic
      - sampler_tracking
-   * - TG time constant spread (tg_tau_spread, project)
+   * - TG time constant spread, every TG (tg_tau_spread, project)
      - 0.28 ns
-     - 0.216 ns
+     - 0.257 ns
+     - slow_cold, r
+     - schematic
+     - sampler_tracking
+   * - spread of the input path's delay, even part (input_path_tau_spread,
+       project)
+     - 0.28 ns
+     - 0.214 ns
      - slow_cold
      - schematic
      - sampler_tracking
@@ -671,13 +760,41 @@ loads.
      - comp_decision
    * - bias settling after a supply ramp (bias_start, project)
      - 2000 ns
-     - 945 ns
+     - 937 ns
      - slow_cold
      - schematic
      - bias_start
+   * - clock edge to every output to the drivers and sampler settled, on
+       the packaged vdd_d (register_output_timing, project)
+     - 1.0 ns
+     - 0.702 ns
+     - slow_cold, sample
+     - routed register with its wire capacitance
+     - register_timing
+   * - vref - vss error at the decisions of b9 to r
+       (vref_error_redundant, project)
+     - 4 LSB
+     - 0.079 LSB
+     - typical, b9
+     - schematic blocks, extracted array
+     - vref_error
+   * - vref - vss error at the decisions of b4 to b0
+       (vref_error_lsb_trials, project)
+     - 0.1 LSB
+     - 0.034 LSB
+     - fast_hot, b4
+     - schematic blocks, extracted array
+     - vref_error
+   * - top plates at b8's decision after a full-scale b9, against settled
+       (trial_settling, project)
+     - 0.25 LSB
+     - 0.0053 LSB
+     - fast_hot
+     - schematic blocks, extracted array
+     - trial_settling
    * - SNDR at nominal matching, every corner (sndr_nominal, project)
      - 57 dB
-     - 59.76 dB
+     - 60.02 dB
      - fast_hot
      - model with the extracted array
      - model_sndr
@@ -747,12 +864,13 @@ loads.
      - scripts/layout_rules.py
 
 Every figure of this table comes from the clean-clone CI run of commit
-14c9a2d (21.2 minutes of wall time on 8 cores), in which signoff/cuyo.toml
-and signoff/cdac.toml both end in SIGNOFF PASS. The boundary DNL stretch row
-is missed and gates nothing. It stays listed in signoff/pending, because the
-drawing leaves 0.056 LSB of it at nominal matching and the rest is the random
-mismatch of the 6 x 6 um units. The model agreement row is met at its limit,
-on the code error above.
+5cc3487 (30.7 minutes of wall time on 8 cores), in which signoff/cuyo.toml
+and signoff/cdac.toml both end in SIGNOFF PASS. Every bench that runs the
+whole converter, the reference, the register's supply or the memory in it
+feeds the supplies and vref through the package of section 3. The boundary
+DNL stretch row is missed and gates nothing. It stays listed in
+signoff/pending, because the drawing leaves 0.056 LSB of it at nominal
+matching and the rest is the random mismatch of the 6 x 6 um units.
 
 7. Linearity
 ============
@@ -811,7 +929,9 @@ LSB at the same carries.
 The full transfer through the model gives the INL and DNL in this table,
 from the code histogram of a slow sine of 1048576 points at 102 % of full
 scale at each corner with nominal matching and the model's noise (`make
-model-full` on commit 14c9a2d).
+model-full` on commit 5cc3487). The SFDR is 1.4 to 4 dB lower than before
+the package step, because the model now takes the whole input path's delay
+against input, whose even part leaves a third harmonic.
 
 .. list-table::
    :header-rows: 1
@@ -823,22 +943,22 @@ model-full` on commit 14c9a2d).
      - \|INL\|
      - \|DNL\|
    * - typical
-     - 60.31 dB
-     - 84.4 dBc
+     - 60.29 dB
+     - 83.0 dBc
      - 9.89 bits
      - 0.038 LSB
      - 0.047 LSB
    * - slow_cold
-     - 60.52 dB
-     - 84.4 dBc
-     - 9.93 bits
-     - 0.039 LSB
+     - 60.46 dB
+     - 80.4 dBc
+     - 9.92 bits
+     - 0.040 LSB
      - 0.062 LSB
    * - fast_hot
      - 60.02 dB
-     - 85.9 dBc
+     - 84.6 dBc
      - 9.84 bits
-     - 0.057 LSB
+     - 0.059 LSB
      - 0.065 LSB
 
 SNDR, SFDR and ENOB in this table come from a 16384-point coherent sine at
@@ -856,7 +976,7 @@ capacitance, and the memory of the top-plate reset. The comparator noise is
 an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices make no noise in a transient. The spectrum below is the model's
 at the worst corner, fast_hot, on a 16384-point record at -1 dBFS (`make
-model-full` on commit 14c9a2d).
+model-full` on commit 5cc3487).
 
 .. image:: model_spectrum.png
    :alt: Model spectrum at fast_hot
@@ -865,7 +985,7 @@ The noise and distortion of the model are split by term in this table, as
 the rise of each term alone over ideal quantization on a 262144-point
 record, input-referred rms, against the budget of the plan. The figures are
 from model_sndr at each corner with nominal matching (`make model-full` on
-commit 14c9a2d).
+commit 5cc3487).
 
 .. list-table::
    :header-rows: 1
@@ -895,20 +1015,20 @@ commit 14c9a2d).
      - 5 uV
      - 13 uV
      - 17 uV
-   * - tracking
+   * - tracking, whole input path
      - 100 uV
-     - 9 uV
-     - 24 uV
-     - 2 uV
+     - 45 uV
+     - 85 uV
+     - 12 uV
    * - top-plate reset memory
      -
-     - 5 uV
-     - 30 uV
-     - 1 uV
+     - 0 uV
+     - 3 uV
+     - 0 uV
    * - total
      - 590 uV
-     - 548 uV
-     - 534 uV
+     - 550 uV
+     - 539 uV
      - 568 uV
 
 The comparator term is the estimate of section 9 referred to the input
@@ -923,7 +1043,7 @@ The memory term is e[n] = alpha (x[n] - x[n-1]), with alpha from the
 top_memory bench, which steps the DAC state of a previous code to a new
 input and reads the top plates at the sampling instant. With the 4 um reset
 NMOS the bench reads 1.6 uV for a step of 0.499 V at slow_cold, and the
-whole converter reads 1.2 uV for the same two codes (`make memory`, section
+whole converter reads 0.5 uV for the same two codes (`make memory`, section
 15). The 2 um switch of the first release left 167 uV on the bench and
 239 uV on the whole converter under the package (failure note 1.7).
 
@@ -948,9 +1068,12 @@ difference, which is 0.74 at typical, 0.75 at slow_cold and 0.73 at
 fast_hot. The noise estimate at the preamp input comes from `signoff sim
 signoff/cuyo.toml comp_noise` at each corner on the tree of commit efc0679,
 because no row uses comp_noise and CI does not run it, and the model's own
-estimate in `make model-full` on commit 14c9a2d gives the same 113, 145 and
-177 uV. The offset comes from the CI run of commit 14c9a2d, and the sampled
+estimate in `make model-full` on commit 5cc3487 gives the same 113, 145 and
+177 uV. The offset comes from the CI run of commit 5cc3487, and the sampled
 gain from the extracted array's weights in `make model-full` on that commit.
+The offset's bound at fast_hot moved from 1.75 mV in the CI run of commit
+14c9a2d to 1.98 mV with vbp decoupled, the only change to the comparator's
+blocks since, and the cause was not traced further.
 
 .. list-table::
    :header-rows: 1
@@ -971,8 +1094,8 @@ gain from the extracted array's weights in `make model-full` on that commit.
      - 64 uV
      - 145 uV
      - 196 uV
-     - 1.28 mV
-     - 1.72 mV
+     - 1.40 mV
+     - 1.88 mV
    * - slow_cold
      - 6.18
      - 0.68 ns
@@ -980,8 +1103,8 @@ gain from the extracted array's weights in `make model-full` on that commit.
      - 43 uV
      - 113 uV
      - 150 uV
-     - 1.10 mV
-     - 1.46 mV
+     - 1.20 mV
+     - 1.60 mV
    * - fast_hot
      - 4.79
      - 0.32 ns
@@ -989,8 +1112,8 @@ gain from the extracted array's weights in `make model-full` on that commit.
      - 87 uV
      - 177 uV
      - 243 uV
-     - 1.75 mV
-     - 2.41 mV
+     - 1.98 mV
+     - 2.72 mV
 
 The preamp's output noise from 1 kHz to 100 GHz is divided by its gain. The
 StrongARM input pair is held at its mid-integration operating point and its
@@ -1005,11 +1128,13 @@ decides 1 LSB in 1.42 to 2.41 ns and 0.1 LSB after the opposite decision in
 
 The power is measured on transistors by transient, over two conversions, with
 the register simulated as the kit's standard cells from the routed netlist
-of the flow, clock tree included. The row's figure comes from adc_power at
-the typical corner. The split by block at every corner in this table comes
-from benches/adc_power_blocks.sp, which runs the product's top level with a
-sensed supply for each block (`make power-blocks` on commit 14c9a2d). The
-reference charge is counted at vref.
+of the flow, clock tree and wire capacitance included, and every supply and
+vref through the package. The row's figure comes from adc_power at the
+typical corner (399.3 uW in the CI run of commit 5cc3487), which also reads
+the register's pin vdd_d and the reference pin apart. The split by block at
+fast_hot in this table comes from benches/adc_power_blocks.sp, which runs
+the product's top level with a sensed supply for each block (`make
+power-blocks` on commit 5cc3487). The reference charge is counted at vref.
 
 .. list-table::
    :header-rows: 1
@@ -1022,39 +1147,44 @@ reference charge is counted at vref.
      - fast_hot
    * - preamp
      - 160 uW
-     - 156.4 uW
-     - 123.8 uW
+     - 225.3 uW for every block on vdd
+     - not measured
      - 194.0 uW
    * - bias and vcm divider (vdd and vref)
      - 45 uW
-     - 45.2 uW
-     - 38.1 uW
+     -
+     - not measured
      - 53.9 uW
    * - latch, SR latch and clock buffer
      - 40 uW
-     - 17.5 uW
-     - 13.8 uW
-     - 25.6 uW
+     -
+     - not measured
+     - 21.1 uW
    * - CDAC drivers (vdd)
      - 60 uW
-     - 7.1 uW
-     - 6.0 uW
+     -
+     - not measured
      - 9.1 uW
    * - reference charge through the drivers (vref)
      -
-     - 36.0 uW
-     - 38.2 uW
-     - 33.7 uW
+     - 44.9 uW on vref, bias and bank included
+     - not measured
+     - 33.5 uW
    * - sampler drivers
      - 30 uW
-     - 8.1 uW
-     - 6.9 uW
+     -
+     - not measured
      - 9.7 uW
-   * - SAR register, routed standard cells
+   * - SAR register, routed standard cells, on vdd_d
      - 60 uW
-     - 121.1 uW
-     - 104.3 uW
-     - 144.9 uW
+     - 129.1 uW, bank included
+     - not measured
+     - 154.5 uW
+   * - decoupling banks, gate leakage (vdd, vdd_d, vref)
+     -
+     -
+     - not measured
+     - 5.1 uW
    * - reserve
      - 205 uW
      -
@@ -1062,22 +1192,24 @@ reference charge is counted at vref.
      -
    * - total
      - 600 uW
-     - 391.3 uW
-     - 331.1 uW
-     - 471.0 uW
+     - 399.3 uW
+     - not measured
+     - 480.9 uW
 
-The blocks add up to the supply and reference sources' own total at every
-corner. At typical the split run reads 391.3 uW against 389.8 uW in
-adc_power of the CI run of commit 14c9a2d, because its shunts and its
-minimum conductance draw a little and its steps fall differently. Against
-the ten-trial converter (`make power-blocks` on commit 42ef895, 382.4 uW at
-typical) the register takes 6.3 uW more, with one more flop and the code's
-adder, and the reference charge 2.9 uW more, with the eleventh trial and
-the held bit 3. The register takes about twice its budget line, because its
-clock tree of nine sg13g2_buf_8 draws about 60 uW at 64 MHz. The total stays
-within the 600 uW row with 209 uW to spare at typical and 129 uW at
-fast_hot, out of the plan's reserve. The three corners ran side by side on
-8 cores beside the crossing run and took 8.4 to 10.2 minutes each.
+The blocks add up to the supply and reference sources' own total at
+fast_hot. Under the package the split stopped with its step cut to 6e-22 s
+on the vdd pin's node at typical (93 ns) and at slow_cold (593 ns) in `make
+power-blocks`, and at typical again with a step limit of 200 ps and with a
+minimum conductance of 1e-10 S in copies (failure note 2.14), so the
+typical column holds adc_power's three pins and slow_cold has no split.
+Against the converter before the package step
+(`make power-blocks` on commit 14c9a2d, 391.3 uW at typical and 471.0 uW at
+fast_hot) the register takes 8 uW more at typical and 10 uW more at
+fast_hot, the wire capacitance of the routed nets that its netlist now
+carries, and the banks leak 5.1 uW at fast_hot. The register takes about twice its budget line,
+because its clock tree of nine sg13g2_buf_8 draws about 60 uW at 64 MHz.
+The total stays within the 600 uW row with 201 uW to spare at typical and
+119 uW at fast_hot, out of the plan's reserve.
 
 11. Crossings
 =============
@@ -1089,7 +1221,9 @@ scripts/crossings_table.py, which reads a bench's summary at nominal
 matching beside its summary over samples). Their main figures
 are listed in this table, and doc/crossings.md holds every figure of the
 run. Every block works at every crossing and every row holds, except the
-boundary DNL stretch row, which is missed at the sign-off corners too.
+boundary DNL stretch row, which is missed at the sign-off corners too. The
+run is of the converter before the package step, with the bench's 10 ohm on
+vref and ideal supplies, and it was not repeated under the package models.
 
 .. list-table::
    :header-rows: 1
@@ -1366,7 +1500,7 @@ close at the falling edge after it (doc/failures.rst, note 4.1).
 
 The figures of merit and the margin of each binding row are recorded as
 goals without bounds in signoff/cuyo.toml and signoff/cdac.toml. Their
-values in the CI run of commit 14c9a2d are listed in this table. A margin is
+values in the CI run of commit 5cc3487 are listed in this table. A margin is
 positive where the row is met.
 
 .. list-table::
@@ -1380,10 +1514,10 @@ positive where the row is met.
      - 129
      - fJ per step
    * - ENOB from the worst SNDR row at -1 dBFS
-     - 9.56
+     - 9.59
      - bits
    * - margin of the power row
-     - 210
+     - 201
      - uW
    * - margin of the INL row
      - 0.776
@@ -1392,16 +1526,16 @@ positive where the row is met.
      - 0.152
      - LSB
    * - margin of the SNDR row
-     - 2.31
+     - 2.52
      - dB
    * - margin of the comparator offset row
-     - 3.25
+     - 3.02
      - mV
    * - margin of the code rows, typical and every corner
-     - 2 and 1
+     - 2 and 2
      - LSB
    * - margin of the model agreement row
-     - 0
+     - 1
      - LSB
    * - margin of the register's slack, slow and fast
      - 0.191 and 0.198
@@ -1410,16 +1544,28 @@ positive where the row is met.
      - 0, 0 and 0
      - count
    * - margin of the lowest lsb node
-     - 0.087
+     - 0.072
      - V
    * - margin of the TG time constant and its spread
-     - 0.158 and 0.064
+     - 0.112 and 0.023
      - ns
+   * - margin of the input path's delay spread
+     - 0.066
+     - ns
+   * - margin of the register's outputs on the packaged supply
+     - 0.298
+     - ns
+   * - margin of the vref error, b9 to r and b4 to b0
+     - 3.92 and 0.066
+     - LSB
+   * - margin of the settling after a full-scale trial
+     - 0.245
+     - LSB
    * - margin of the comparator decision
      - 3.97
      - ns
    * - margin of the bias settling
-     - 1055
+     - 1063
      - ns
    * - margin of the sawtooth of the drawn array (signoff/cdac.toml)
      - 0.179
@@ -1427,10 +1573,10 @@ positive where the row is met.
 
 The ENOB of the figure of merit is taken from the worst SNDR of 90 mismatch
 samples at -1 dBFS, without the 1 dB to full scale. The lowest margin is that
-of the model agreement, which is met at its limit on the one code that
-slow_cold reads low (section 5). The lsb node now stays 87 mV above the
--0.1 V at which an lsb reset switch would start to conduct, because bit 3's
-plate is held high through the first trial.
+of the TG time constant's spread, 0.023 ns, set by r's TG at slow_cold. The
+lsb node stays 72 mV above the -0.1 V at which an lsb reset switch would
+start to conduct, because bit 3's plate is held high through the first
+trial.
 
 15. Runs
 ========
@@ -1446,22 +1592,35 @@ named by the commit of the tree it ran on.
      - commit
      - figures
    * - clean-clone CI, `.ci/run` with an empty HOME
-     - 14c9a2d
+     - 5cc3487
      - every row of sections 5 and 6, the goals, the register and flow
        figures, the coupling of the units, the bench times below
    * - `make model-full`
-     - 14c9a2d
+     - 5cc3487
      - long-record SNDR, SFDR, INL and DNL, the noise shares, the sampled
        gain, the spectrum (drawn by scripts/plot_spectrum.py)
    * - `make power-blocks`
-     - 14c9a2d
+     - 5cc3487
      - power by block at each corner
+   * - `make memory`
+     - 5cc3487
+     - the top-plate residue of the memory bench and the whole converter
+   * - `make fullscale`
+     - 5cc3487
+     - the codes near full scale at fast_hot
+   * - `make sine`
+     - 5cc3487
+     - the sine against the model and the effective delay in section 4
+   * - register_timing at slow_cold with the bank's instance taken out of a
+       copy of the deck
+     - 5cc3487
+     - the register's timing without its bank in the design review
    * - `make crossings`
      - 14c9a2d
-     - section 11
+     - section 11, before the package step
    * - `make settling`
      - a01edd7
-     - the redundancy on transistors in section 4
+     - the redundancy on transistors in section 4, before the package step
    * - `signoff sim signoff/cuyo.toml comp_noise` at each corner
      - efc0679
      - preamp gain, t_int and the parts of the comparator noise
@@ -1476,66 +1635,73 @@ named by the commit of the tree it ran on.
      - 42ef895
      - the ten-trial converter's power in section 10
 
-The design files of a01edd7 and 14c9a2d differ only in the memory bench's
-shunts, which neither make settling nor the runs of the INL plot use. The runs of model-full,
-power-blocks and crossings ran together on the clean clone of the CI run
-after it ended.
+The runs of model-full, power-blocks, memory, fullscale, sine and the
+register without its bank ran together in the working tree after the CI run
+had ended, with no change to any file that they read.
 
 Each bench's time for one run on one thread in the clean-clone CI run of
-14c9a2d, read from the file times of its run folders while the other runs
+5cc3487, read from the file times of its run folders while the other runs
 shared the 8 cores, is listed in this table with its budget. The run took
-1274 s of wall time, of which the rows of signoff/cuyo.toml took 848 s, its
-three planted faults 292 s and signoff/cdac.toml about 20 s.
+1839 s of wall time, 39 s over the 30 minutes aimed at, of which the rows
+of signoff/cuyo.toml took 1468 s, its three planted faults 259 s and
+signoff/cdac.toml about 20 s.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
+     - one run, CI of 5cc3487
      - one run, CI of 14c9a2d
      - budget
    * - adc_dc
-     - 314 to 326 s, over its budget
+     - 716 to 757 s, over its budget
+     - 314 to 326 s
      - 5 min
    * - adc_power
-     - 521 s, over its budget
+     - 982 s, over its budget
+     - 521 s
      - 8 min
    * - model_codes
-     - 357 to 371 s, over its budget
+     - 701 to 745 s, over its budget
+     - 357 to 371 s
      - 6 min
-   * - comp_offset
-     - 5 to 8 s a sample
-     - 10 s
+   * - register_timing
+     - 410 s
+     -
+     -
+   * - vref_error
+     - 176 s
+     -
+     -
+   * - trial_settling
+     - 132 to 160 s
+     -
+     -
    * - comp_decision
+     - 3 to 4 s
      - 4 to 5 s
      - 10 s
-   * - cdac_linearity
-     - 1 to 3 s a sample
-     - 10 s
    * - sampler_tracking
+     - 5 to 7 s
      - 5 s
      - 10 s
    * - bias_start
+     - 1 to 2 s
      - 2 s
      - 10 s
    * - model_sndr
+     - about 22 s a sample
      - 15 to 25 s a sample
      - 30 s
-   * - sar_bench
-     - 5 s
-     - 30 s
-   * - sar_flow
-     - 2 s for the corner timing in the run
-     - 5 min
-   * - unit_coupling (signoff/cdac.toml)
-     - under 1 s
-     - 10 s
 
-adc_dc, adc_power and model_codes ran over their budgets of the plan in this
-run. The ten-trial converter's CI took 308 to 334 s, 484 s and 312 to 329 s
-for them (CI run of commit 42ef895), so the eleventh trial and the held bit
-3 add about 2 % to adc_dc and 8 % to adc_power, whose register gained a
-flop and an adder, while model_codes, which runs adc_dc and three block
-benches, took 12 % longer. All three stay on the pending list until they
-keep within budget. The SNDR at nominal matching is a row of its own, which
-the planted TG slip aims at with 3 model runs in place of the 90 of the
-sndr row.
+adc_dc, adc_power and model_codes run about twice as long under the package
+models as with the bench's 10 ohm on vref and ideal supplies. Runs of two
+conversions of adc_dc at typical took 94 s with no package inductance, 111 s
+with inductance on every pin but vss, 137 s with it on vss alone and 200 to
+211 s with it on every pin, so the analog ground's inductance sets most of
+the time, because every node of the analog blocks then moves against the
+board's ground. The KLU solver gained nothing (198 s against 200 s). A
+damping resistor of 100 ohm across each package inductance took the run to
+141 s, but it would damp the package's resonance that the banks on chip are
+there to damp, so it was not taken. All three benches stay on the pending
+list until they keep within budget.

@@ -218,9 +218,10 @@ None moved a binding row past its limit.
        which the linear memory term cannot hold and which no multiple of
        alpha bounds.
      - low
-     - None in the design. signoff/pending lists the gap with a bound by
-       hand calculation of at most 0.28 dB at slow_cold.
-     - signoff/pending, memory_whole_converter
+     - The top-plate reset NMOS is 4 um (A4, failure note 1.7), which
+       takes the state-dependent part away.
+     - make memory at slow_cold: 1.6 uV on the memory bench and 0.5 uV on
+       the whole converter for the same 0.499 V step
    * - G4
      - adc_power simulated the netlist before clock-tree synthesis, so the
        nine clock buffers of the routed register (about 63 uW by the kit's
@@ -336,9 +337,11 @@ and A1 to A5 by the package step of section 9.3.
        decision instant of two conversions at ±0.88 V, and the rows
        vref_error_redundant (4 LSB) and vref_error_lsb_trials (0.1 LSB) hold
        it at every corner. The failing case was not reproduced on this
-       bench. Without the bank it read 0.022 LSB at slow_cold, because the
-       vss pin's inductance and the other blocks' decoupling share the loop,
-       so the bank is sized by the plan and not by a failing run.
+       bench. During design, without the bank, it read 0.022 LSB at
+       slow_cold. The first trial's step dipped vref by 16.3 mV without the
+       bank and 9.4 mV with it, and the ringing had died out by the decision
+       instant in both, so the bank is sized by the plan and not by a
+       failing run.
    * - A2
      - The model's tracking term takes the TGs' share of the time constant
        alone. The 500 ohm source drives 1.3 to 2.2 pF of TG capacitance that
@@ -351,8 +354,10 @@ and A1 to A5 by the package step of section 9.3.
      - Built. sampler_tracking measures every TG of both sides and the
        whole path from the source to each plate's charge, and the row
        input_path_tau_spread (0.28 ns) holds the path's spread. model_sndr
-       applies each side's delay weighted by its plates. make sine compares
-       the transistor codes of a sine with the model's.
+       applies each side's delay weighted by its plates. make sine converts
+       a sine at 101/1024 fs from three phases at typical and slow_cold,
+       and all 24 codes are within 1 LSB of the model's, with an effective
+       delay of 4.13 and 5.03 ns against the model's 4.08 and 4.86 ns.
    * - A3
      - The supplies have no decoupling, and the register shares the analog
        supply. The clock tree's 0.65 pF switches at the falling edge, the
@@ -375,10 +380,12 @@ and A1 to A5 by the package step of section 9.3.
      - The reset NMOS is widened to about 4 um, and its leakage at fast_hot
        is checked again at ±0.88 V.
      - Built. The reset NMOS is 4 um (failure note 1.7). make memory reads
-       the residue of the same step on the memory bench and on the whole
-       converter at slow_cold, and make fullscale converts ±0.88 V and
-       inputs 0.2 LSB from the transitions next to them at fast_hot, each
-       to its ideal code.
+       the residue of the same 0.499 V step at slow_cold as 1.6 uV on the
+       memory bench and 0.5 uV on the whole converter, against 167 and
+       239 uV with 2 um, so the gap between them is closed. make fullscale
+       converts ±0.88 V and inputs 0.2 LSB from the transitions next to
+       them at fast_hot, each to its ideal code, with the lowest top plate
+       at -0.076 V.
    * - A5
      - The tail node follows the lower top plate and kicks the tail's gate,
        which sits on a 15 uA diode with a time constant of about 6 to 7 ns.
@@ -389,8 +396,8 @@ and A1 to A5 by the package step of section 9.3.
      - Built. Two PMOS gates of 200 um² put 4.6 pF from vbp to vdd. The
        bench trial_settling reads top_n - top_p at b8's decision instant
        after a full-scale b9 against its settled value, held by the row
-       trial_settling (0.25 LSB) at every corner. The kick on vbp fell from
-       5.1 mV to 0.7 mV at slow_cold.
+       trial_settling (0.25 LSB) at every corner. During design the kick on
+       vbp fell from 5.1 mV to 0.7 mV at slow_cold with the capacitor.
 
 The same review found the comparator noise bench fair to conservative, and
 the weight bench, kT/C, the sampled gain and the memory term consistent with
@@ -467,8 +474,9 @@ The other fixes are not built yet, and each is left to the step of section
        sampler within 1 ns at slow_cold. adc_power runs the same netlist on
        the same supply. The failing case was not reproduced: without the
        bank vdd_d drooped by 98 mV rather than 0.25 to 0.5 V and the outputs
-       settled in 0.68 ns, against 30 mV and 0.70 ns with it, so the bank is
-       kept for the droop and sized by the plan.
+       settled in 0.67 ns, against 30 mV and 0.70 ns with it (a copy of
+       register_timing without the bank's instance, and the CI run of commit
+       5cc3487), so the bank is kept for the droop and sized by the plan.
    * - F4
      - A decoupled one-branch vbp needs 100 to 180 ns a pF to wake, and vcm
        (80 kOhm on 7.5 pF) about 600 ns, against 250 ns of idle time at

@@ -60,12 +60,13 @@ the same trap is not walked into twice.
    the CI run reads -0.065 V at fast_hot.
 
 1.7 Top-plate reset still too slow under the package
-   With the supplies and vref through the package at slow_cold, the memory
-   bench read 167 uV of residue for a 0.499 V step (codes 370 to 654) and
-   the whole converter 239 uV for the same two codes, both from the 2 um
-   reset NMOS, which at 0.2 V of overdrive settles the top plate only to
-   about e^-7.8 in the 55 ns of sampling. The NMOS is now 4 um. The same
-   two runs read 1.6 uV and -4.1 uV (make memory).
+   During design, with the supplies and vref through the package at
+   slow_cold, the memory bench read 167 uV of residue for a 0.499 V step
+   (codes 370 to 654) and the whole converter 239 uV for the same two codes,
+   both from the 2 um reset NMOS, which at 0.2 V of overdrive settles the
+   top plate only to about e^-7.8 in the 55 ns of sampling. The NMOS is now
+   4 um, and the same two runs read 1.6 uV and 0.5 uV (make memory on
+   commit 5cc3487).
 
 1.8 First conversion of a sine after a short reset
    During design, a sine at 101/1024 of the sample rate converted after six
@@ -179,6 +180,15 @@ the same trap is not walked into twice.
    with 0.5 pF from each pin node to the board and one without the 1 Tohm
    shunts, at 399.3 and 398.1 uW. The package model keeps the 0.5 pF of
    each lead, which sits on the board's side of the inductance.
+
+2.14 Power split stopped on the vdd pin under the package
+   In make power-blocks on commit 5cc3487, adc_power_blocks stopped with
+   its step cut to 6e-22 s on node vdd_pin at typical (93 ns) and at
+   slow_cold (593 ns), and ran through at fast_hot. At typical it stopped
+   again with a step limit of 200 ps (295 ns) and with a minimum
+   conductance of 1e-10 S (327 ns). adc_power, the same top level without
+   the sensed supplies, runs through at typical in CI. Not fixed: the
+   datasheet gives adc_power's pins at typical and no split at slow_cold.
 
 3. Layout and extraction
 ========================

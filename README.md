@@ -39,26 +39,30 @@ clk --> latch clock buffer;  clk, comp --> sar_register --> b9..b0, br, conv, sa
 
 ## 2. Results
 
-doc/datasheet.rst is the converter's datasheet. It gives every figure with its limit, its worst corner, its source (model, schematic or extracted layout) and the run that made it, with the timing, the power by block, the noise budget, the layout and the register's verification. The table below gives the main rows from the clean-clone CI run of commit 14c9a2d (21.2 minutes of wall time on 8 cores), in which signoff/cuyo.toml and signoff/cdac.toml both end in SIGNOFF PASS and every planted fault is caught.
+doc/datasheet.rst is the converter's datasheet. It gives every figure with its limit, its worst corner, its source (model, schematic or extracted layout) and the run that made it, with the package and the decoupling on chip, the timing, the power by block, the noise budget, the layout and the register's verification. The table below gives the main rows from the clean-clone CI run of commit 5cc3487 (30.7 minutes of wall time on 8 cores), in which signoff/cuyo.toml and signoff/cdac.toml both end in SIGNOFF PASS and every planted fault is caught. Every bench that runs the whole converter feeds its supplies and vref through 0.3 ohm and 1.5 nH a pin.
 
 | figure | limit | result | worst at | source |
 |---|---|---|---|---|
-| code error, eight DC inputs, every corner | ±2 LSB | 1 LSB | slow_cold | schematic blocks, extracted array, adc_dc |
-| total power at 4 MS/s, register as routed standard cells | 600 uW | 389.8 uW | typical | schematic blocks, extracted array, adc_power |
-| comparator offset at the preamp input, \|mean\| + 3 sigma | 5 mV (stretch 3.5 mV) | 1.75 mV | fast_hot | schematic, comp_offset |
+| code error, eight DC inputs, every corner | ±2 LSB | 0 LSB | | schematic blocks, extracted array, adc_dc |
+| total power at 4 MS/s, register as routed standard cells | 600 uW | 399.3 uW | typical | schematic blocks, extracted array, adc_power |
+| comparator offset at the preamp input, \|mean\| + 3 sigma | 5 mV (stretch 3.5 mV) | 1.98 mV | fast_hot | schematic, comp_offset |
 | \|INL\|, endpoint fit | 1.0 LSB | 0.224 LSB | fast_hot sample 21 | extracted array, cdac_linearity |
 | sawtooth step at the 16-code boundaries | 0.2 LSB | 0.048 LSB | fast_hot sample 9 | extracted array, cdac_linearity |
-| SNDR at 101/1024 fs, -1 dBFS | 57 dB | 59.31 dB | fast_hot sample 4 | model, model_sndr |
-| SNDR at typical (stretch) | 59.5 dB | 59.60 dB | typical sample 4 | model, model_sndr |
-| model code against transistor code | ±1 LSB | 1 LSB | slow_cold | model and transistors, model_codes |
+| SNDR at 101/1024 fs, -1 dBFS | 57 dB | 59.52 dB | fast_hot sample 21 | model, model_sndr |
+| SNDR at typical (stretch) | 59.5 dB | 59.80 dB | typical sample 19 | model, model_sndr |
+| model code against transistor code | ±1 LSB | 0 LSB | | model and transistors, model_codes |
 | register bench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus, sar_bench |
 | register routing violations, slack at slow and fast | 0, 0 ns | 0, 0.191 ns, 0.198 ns | | routed register, sar_flow |
+| register outputs settled after the clock edge, on the packaged vdd_d | 1 ns | 0.70 ns | slow_cold | routed register with wire capacitance, register_timing |
+| vref - vss error at the decisions of b9 to r, and of b4 to b0 | 4 and 0.1 LSB | 0.079 and 0.034 LSB | typical, fast_hot | vref_error |
+| top plates at b8's decision after a full-scale b9, against settled | 0.25 LSB | 0.0053 LSB | fast_hot | trial_settling |
+| spread of the whole input path's delay | 0.28 ns | 0.214 ns | slow_cold | sampler_tracking |
 | sawtooth of the drawn array, 30 samples | 0.2 LSB | 0.021 LSB | typical sample 9 | extracted array, signoff/cdac.toml |
 | \|INL\| and largest DNL of the drawn array, nominal matching | 0.05 and 0.1 LSB | 0.029 and 0.029 LSB | fast_hot | extracted array, signoff/cdac.toml |
 | spread of the MSB units' coupling onto their own top plate | 0.02 fF | 0.0062 fF | | extracted cdac_units, signoff/cdac.toml |
 | code error with a DAC error of 6 LSB through the trials b9 to r, eight DC inputs | | 1 LSB (first release: 6 LSB) | slow_cold | schematic blocks, extracted array, make settling on commit a01edd7 |
 
-The Walden figure of merit from the power and SNDR rows is 129 fJ per conversion step. The eleventh trial tolerates a DAC error of -8 to +24 LSB at b9 and ±8 LSB at b8 to r, and the code stays exact. The one code error, at slow_cold, is on an input 0.08 LSB above its transition, which the top-plate reset memory of the conversion before it takes one code low, and the model agreement row is met at its limit on it. signoff/pending lists what stays open: the missed boundary DNL stretch row (0.300 LSB, of which the drawing leaves 0.056 LSB at nominal matching and the rest is random mismatch), Cp of 26.1 fF against its 10 fF budget, the gap between the memory bench and the whole converter, the bench times of adc_dc, adc_power and model_codes over their budgets, and the tracking term taken from one TG.
+The Walden figure of merit from the power and SNDR rows is 129 fJ per conversion step. The eleventh trial tolerates a DAC error of -8 to +24 LSB at b9 and ±8 LSB at b8 to r, and the code stays exact. signoff/pending lists what stays open: the missed boundary DNL stretch row (0.300 LSB, of which the drawing leaves 0.056 LSB at nominal matching and the rest is random mismatch), Cp of 26.1 fF against its 10 fF budget, and the bench times of adc_dc, adc_power and model_codes, which the package's inductance has taken to about twice their budgets.
 
 ## 3. Drawn array
 
