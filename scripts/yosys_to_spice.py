@@ -29,15 +29,22 @@ def read_pin_orders(kit_netlist):
 # Net names
 # ----------------------------------------------------------------------------
 
-def wire_bit_names(name, wire, prefixes, renames=None):
+def bit_indices(wire):
+    """Index of each of a wire's bits, in the order of its bits, or None for a
+    scalar."""
     width = len(wire["bits"])
-    offset = wire.get("offset", 0)
     if width == 1 and "offset" not in wire:
+        return None
+    offset = wire.get("offset", 0)
+    indices = list(range(offset, offset + width))
+    return indices[::-1] if wire.get("upto") else indices
+
+
+def wire_bit_names(name, wire, prefixes, renames=None):
+    indices = bit_indices(wire)
+    if indices is None:
         return [(renames or {}).get(name, name)]
     stem = prefixes.get(name, name + "_")
-    indices = range(offset, offset + width)
-    if wire.get("upto"):
-        indices = reversed(indices)
     return [f"{stem}{index}" for index in indices]
 
 
@@ -78,16 +85,11 @@ def spef_names(module, names):
     """SPEF net name of every named bit, mapped to its SPICE net."""
     by_spef = {}
     for wire_name, wire in module["netnames"].items():
-        width = len(wire["bits"])
-        offset = wire.get("offset", 0)
+        indices = bit_indices(wire)
         for position, bit in enumerate(wire["bits"]):
             if not isinstance(bit, int) or bit not in names:
                 continue
-            if width == 1 and "offset" not in wire:
-                spef = wire_name
-            else:
-                index = offset + (width - 1 - position if wire.get("upto") else position)
-                spef = f"{wire_name}[{index}]"
+            spef = wire_name if indices is None else f"{wire_name}[{indices[position]}]"
             by_spef[spef] = names[bit]
     return by_spef
 

@@ -22,7 +22,8 @@ def number(text, where, what=""):
     return value
 
 
-def _lines(path):
+def record_lines(path):
+    """(file:line, fields) of every line that is not blank or a comment."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: file is missing")
@@ -43,7 +44,7 @@ def read_named_rows(path, names, columns):
     """Return {name: [values]} with `columns` numbers after each name, every name once."""
     rows = {}
     where = str(path)
-    for where, fields in _lines(path):
+    for where, fields in record_lines(path):
         if len(fields) != columns + 1:
             raise RecordError(f"{where}: expected a name and {columns} values, got {len(fields)} fields")
         name = fields[0]
@@ -65,7 +66,7 @@ def read_named_rows(path, names, columns):
 def read_located_rows(path, columns, count=None):
     """Return (file:line, row of floats) pairs, each row with `columns` fields."""
     rows = []
-    for where, fields in _lines(path):
+    for where, fields in record_lines(path):
         if len(fields) != columns:
             raise RecordError(f"{where}: expected {columns} fields, got {len(fields)}")
         rows.append((where, [number(text, where) for text in fields]))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .converter import SAMPLED_PLATES
-from .records import RecordError, number
+from .records import RecordError, number, record_lines
 
 LEVELS          = 0.05 + np.arange(7) * 0.8 / 6     # V, symmetric about 0.45 V
 LEVEL_TOLERANCE = 1e-4                               # V, the deck prints six digits
@@ -38,20 +38,9 @@ def read_table(path):
     Each entry holds one value per level of LEVELS, in ns, for every sampled
     plate of both sides. The level is that of the plate's own input.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: file is missing")
-    text = path.read_text()
-    if not text.strip():
-        raise RecordError(f"{path}: file is empty")
-
     tg = {plate: np.full(len(LEVELS), np.nan) for plate in PLATES}
     delay = {plate: np.full(len(LEVELS), np.nan) for plate in PLATES}
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        where = f"{path}:{line_number}"
+    for where, fields in record_lines(path):
         if len(fields) != 4:
             raise RecordError(f"{where}: expected a plate and 3 values, got {len(fields)} fields")
         plate = fields[0]

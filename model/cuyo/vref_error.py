@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from .records import RecordError, number
+from .records import RecordError, number, record_lines
 
 TRIALS     = ("b9", "b8", "b7", "b6", "b5", "r", "b4", "b3", "b2", "b1", "b0")
 REDUNDANT  = TRIALS[:6]
@@ -18,16 +18,6 @@ CODES      = 1024
 # Record
 # -----------------------------------------------------------------------------
 
-def _rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: file is missing")
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if fields and not fields[0].startswith("#"):
-            yield f"{path}:{number}", fields
-
-
 def read_errors(path):
     """Return (reference in V, one {trial: error in V} per conversion).
 
@@ -35,7 +25,7 @@ def read_errors(path):
     'conversion trial instant_s error_v' for every trial, eleven a conversion
     in the order of the search.
     """
-    rows = _rows(path)
+    rows = record_lines(path)
     first = next(rows, None)
     if first is None:
         raise RecordError(f"{path}: file is empty")
