@@ -22,9 +22,10 @@ every corner and over mismatch.
 Its key features are listed below.
 
 - 10 bits at 4 MS/s, ±0.9 V differential full scale from a 0.9 V reference
-- INL within 0.23 LSB and a 16-code sawtooth within 0.05 LSB on the
-  extracted array over corners and 30 mismatch samples, and within 0.03 LSB
-  at nominal matching, where every unit of the array couples alike
+- INL within 0.23 LSB on the extracted array over corners and 30 mismatch
+  samples, and a 16-code sawtooth within 0.03 LSB at nominal matching, where
+  every unit of the array couples alike, and far inside the specification's
+  0.2 LSB with mismatch
 - an eleventh, redundant trial that tolerates a DAC error of -8 to +24 LSB
   at the first trial and ±8 LSB at the next five
 - SNDR of 59.52 dB at 101/1024 fs and -1 dBFS from the model, worst
@@ -134,8 +135,11 @@ package, in every bench that runs the whole converter (adc_dc, adc_power,
 model_codes, vref_error, register_timing and the memory bench). Mutual
 inductance between pins is left out, so each pin returns its own current.
 The reference returns through vss. On the board, vref needs a source of
-0.9 V that holds its average current of about 35 uA within the package's
-impedance; the charge of each trial is taken from the bank on chip. vdd and
+0.9 V that holds its average current within the package's impedance. That
+current is about 50 uA at typical (44.9 uW in adc_power in the clean-clone
+CI run of commit 5cc3487, bias and bank included). About 10 uA of it flows
+in the vcm divider, and the rest is the trials' charge, which moves with the
+code. The charge of each trial is taken from the bank on chip. vdd and
 vdd_d must be equal to within the 1.14 to 1.26 V range, because the
 register's outputs drive the analog blocks directly.
 

@@ -513,3 +513,27 @@ leakage of the wider reset, the preamp's headroom and gain at slow_cold, the
 equaliser against the latch's evaluation, the power estimate of about
 190 uW, the 1 ns outputs under static timing with a smaller clock tree, and
 clock gating with valid left ungated.
+
+7. Review of the datasheet
+==========================
+
+The second release's datasheet was read against the figures of its runs and
+against a run of the array bench at fast_hot on mismatch seeds 1 to 120. The
+finding below changed two statements and no circuit or figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The datasheet bounded the sawtooth over mismatch at 0.05 LSB, which 7
+       of 120 seeds exceed at fast_hot, and gave vref's average current as
+       35 uA against 50 uA.
+     - low
+     - Both statements give the project's own figures.
+     - cdac_linearity and adc_power

@@ -62,7 +62,7 @@ doc/datasheet.rst is the converter's datasheet. It gives every figure with its l
 | spread of the MSB units' coupling onto their own top plate | 0.02 fF | 0.0062 fF | | extracted cdac_units, signoff/cdac.toml |
 | code error with a DAC error of 6 LSB through the trials b9 to r, eight DC inputs | | 1 LSB (first release: 6 LSB) | slow_cold | schematic blocks, extracted array, make settling on commit a01edd7 |
 
-The Walden figure of merit from the power and SNDR rows is 129 fJ per conversion step. The eleventh trial tolerates a DAC error of -8 to +24 LSB at b9 and ±8 LSB at b8 to r, and the code stays exact. signoff/pending lists what stays open: the missed boundary DNL stretch row (0.300 LSB, of which the drawing leaves 0.056 LSB at nominal matching and the rest is random mismatch), Cp of 26.1 fF against its 10 fF budget, and the bench times of adc_dc, adc_power and model_codes, which the package's inductance has taken to about twice their budgets.
+The Walden figure of merit from the power and SNDR rows is 129 fJ per conversion step. The eleventh trial tolerates a DAC error of -8 to +24 LSB at b9 and ±8 LSB at b8 to r, and the code stays exact. signoff/pending lists what stays open: the missed boundary DNL stretch row (0.300 LSB, of which the drawing leaves 0.056 LSB at nominal matching and the rest is random mismatch), Cp of 26.1 fF against its 10 fF budget, the bench times of adc_dc, adc_power and model_codes, which the package's inductance has taken to about twice their budgets, and a planted circuit fault that fails a figure of the model, which is not built yet.
 
 ## 3. Drawn array
 
