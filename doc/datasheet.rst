@@ -1645,7 +1645,8 @@ had ended, with no change to any file that they read.
 
 Each bench's time for one run on one thread in the clean-clone CI run of
 5cc3487, read from the file times of its run folders while the other runs
-shared the 8 cores, is listed in this table with its budget. The run took
+shared the 8 cores, is listed in this table with its budget and its time-out
+in signoff/cuyo.toml. The run took
 1839 s of wall time, 39 s over the 30 minutes aimed at, of which the rows
 of signoff/cuyo.toml took 1468 s, its three planted faults 259 s and
 signoff/cdac.toml about 20 s.
@@ -1657,46 +1658,57 @@ signoff/cdac.toml about 20 s.
      - one run, CI of 5cc3487
      - one run, CI of 14c9a2d
      - budget
+     - time-out
    * - adc_dc
      - 716 to 757 s, over its budget
      - 314 to 326 s
      - 5 min
+     - 30 min
    * - adc_power
      - 982 s, over its budget
      - 521 s
      - 8 min
+     - 40 min
    * - model_codes
      - 701 to 745 s, over its budget
      - 357 to 371 s
      - 6 min
+     - 30 min
    * - register_timing
      - 410 s
      -
      -
+     - 30 min
    * - vref_error
      - 176 s
      -
      -
+     - 30 min
    * - trial_settling
      - 132 to 160 s
      -
      -
+     - 30 min
    * - comp_decision
      - 3 to 4 s
      - 4 to 5 s
      - 10 s
+     - 30 min
    * - sampler_tracking
      - 5 to 7 s
      - 5 s
      - 10 s
+     - 30 min
    * - bias_start
      - 1 to 2 s
      - 2 s
      - 10 s
+     - 30 min
    * - model_sndr
      - about 22 s a sample
      - 15 to 25 s a sample
      - 30 s
+     - 30 min a sample
 
 adc_dc, adc_power and model_codes run about twice as long under the package
 models as with the bench's 10 ohm on vref and ideal supplies. Runs of two

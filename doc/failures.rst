@@ -190,6 +190,16 @@ the same trap is not walked into twice.
    the sensed supplies, runs through at typical in CI. Not fixed: the
    datasheet gives adc_power's pins at typical and no split at slow_cold.
 
+2.15 Power bench timed out on a slower machine
+   A clean clone of commit 112c5ed, run on a second machine of the class,
+   ended in SIGNOFF FAIL because adc_power had not finished within its
+   20-minute time-out. That time-out dates from the first cut and was not
+   raised when the routed register (521 s) and then the package models
+   (982 s on the machine that built the release) lengthened the bench, so
+   it had less than a quarter of spare time. adc_power now has
+   40 minutes and model_codes 30, each at least twice its one-thread time,
+   and the datasheet lists every bench's time-out beside its time.
+
 3. Layout and extraction
 ========================
 
