@@ -1643,68 +1643,80 @@ The runs of model-full, power-blocks, memory, fullscale, sine and the
 register without its bank ran together in the working tree after the CI run
 had ended, with no change to any file that they read.
 
-Each bench's time for one run on one thread in the clean-clone CI run of
-5cc3487, read from the file times of its run folders while the other runs
-shared the 8 cores, is listed in this table with its budget and its time-out
-in signoff/cuyo.toml. The run took
-1839 s of wall time, 39 s over the 30 minutes aimed at, of which the rows
-of signoff/cuyo.toml took 1468 s, its three planted faults 259 s and
-signoff/cdac.toml about 20 s.
+Each bench's time for one run on one thread in the clean-clone CI runs of
+00e8ace and 5cc3487, read from the file times of its run folders while the
+other runs shared the 8 cores, is listed in this table with its budget and
+its time-out in signoff/cuyo.toml. The run of 00e8ace took 2229 s of wall
+time, 429 s over the 30 minutes aimed at. Of that, the builds and pytest
+took about 125 s, the rows of signoff/cuyo.toml 1833 s, its three planted
+faults 258 s and signoff/cdac.toml 11 s. The run of 5cc3487 took 1839 s on
+the same circuits, and the long benches of 00e8ace took 18 to 34 % longer.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
+     - one run, CI of 00e8ace
      - one run, CI of 5cc3487
      - one run, CI of 14c9a2d
      - budget
      - time-out
    * - adc_dc
+     - 914 to 965 s, over its budget
      - 716 to 757 s, over its budget
      - 314 to 326 s
      - 5 min
-     - 30 min
+     - 40 min
    * - adc_power
+     - 1156 s, over its budget
      - 982 s, over its budget
      - 521 s
      - 8 min
-     - 40 min
+     - 45 min
    * - model_codes
+     - 942 to 969 s, over its budget
      - 701 to 745 s, over its budget
      - 357 to 371 s
      - 6 min
-     - 30 min
+     - 40 min
    * - register_timing
+     - 496 s
      - 410 s
      -
      -
      - 30 min
    * - vref_error
+     - 233 to 237 s
      - 176 s
      -
      -
      - 30 min
    * - trial_settling
+     - 188 to 219 s
      - 132 to 160 s
      -
      -
      - 30 min
    * - comp_decision
+     - 3 s
      - 3 to 4 s
      - 4 to 5 s
      - 10 s
      - 30 min
    * - sampler_tracking
+     - 6 to 9 s
      - 5 to 7 s
      - 5 s
      - 10 s
      - 30 min
    * - bias_start
+     - 2 s
      - 1 to 2 s
      - 2 s
      - 10 s
      - 30 min
    * - model_sndr
+     - 24 to 39 s a sample
      - about 22 s a sample
      - 15 to 25 s a sample
      - 30 s

@@ -196,9 +196,12 @@ the same trap is not walked into twice.
    20-minute time-out. That time-out dates from the first cut and was not
    raised when the routed register (521 s) and then the package models
    (982 s on the machine that built the release) lengthened the bench, so
-   it had less than a quarter of spare time. adc_power now has
-   40 minutes and model_codes 30, each at least twice its one-thread time,
-   and the datasheet lists every bench's time-out beside its time.
+   it had less than a quarter of spare time. In the clean-clone CI run of
+   commit 00e8ace the same circuits took 18 to 34 % longer than in that of
+   5cc3487, and adc_dc and model_codes, each with 30 minutes, had less
+   than twice their time as well. adc_dc and model_codes now have 40 minutes and
+   adc_power 45, each at least twice its time in that run, and the
+   datasheet lists every bench's time-out beside its time.
 
 3. Layout and extraction
 ========================
