@@ -199,9 +199,9 @@ the same trap is not walked into twice.
    it had less than a quarter of spare time. In the clean-clone CI run of
    commit 00e8ace the same circuits took 18 to 34 % longer than in that of
    5cc3487, and adc_dc and model_codes, each with 30 minutes, had less
-   than twice their time as well. adc_dc and model_codes now have 40 minutes and
-   adc_power 45, each at least twice its time in that run, and the
-   datasheet lists every bench's time-out beside its time.
+   than twice their time as well. adc_dc and model_codes now have 40
+   minutes and adc_power 45, each at least twice its time in that run, and
+   the datasheet lists every bench's time-out beside its time.
 
 3. Layout and extraction
 ========================
